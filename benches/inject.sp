@@ -22,19 +22,21 @@ set num_threads=1
 ac lin 1 100k 100k
 let cinj_ff = abs(imag(i(vmim))) / (2 * pi * 100k) * 1e15
 print cinj_ff
+set cinj_ff = $&cinj_ff
 
 * slope through the detector, 10 and 20 fC
 tran 5n 8u 0 20n
 meas tran base avg v(shout) from=1u to=1.9u
 meas tran top max v(shout) from=2u to=6u
-let diode_low = top - base
+let amplitude = top - base
+set diode_low = $&amplitude
 alterparam charge_fc=20
 reset
 tran 5n 8u 0 20n
 meas tran base avg v(shout) from=1u to=1.9u
 meas tran top max v(shout) from=2u to=6u
-let diode_high = top - base
-let diode_mv_fc = (diode_high - diode_low) * 1000 / 10
+let diode_mv_fc = (top - base - $diode_low) * 1000 / 10
+set diode_mv_fc = $&diode_mv_fc
 
 * slope through injection, steps of 0.2 and 0.4 V
 alterparam charge_fc=0
@@ -44,15 +46,16 @@ reset
 tran 5n 8u 0 20n
 meas tran base avg v(shout) from=1u to=1.9u
 meas tran top max v(shout) from=2u to=6u
-let inject_low = top - base
+let amplitude = top - base
+set inject_low = $&amplitude
 alterparam step=0.4
 reset
 tran 5n 8u 0 20n
 meas tran base avg v(shout) from=1u to=1.9u
 meas tran top max v(shout) from=2u to=6u
 meas tran csa_out_low min v(xdut.csa_out) from=2u to=6u
-let inject_high = top - base
-let inject_mv_fc = (inject_high - inject_low) * 1000 / (cinj_ff * 0.2)
+let inject_mv_fc = (top - base - $inject_low) * 1000 / ($cinj_ff * 0.2)
+let diode_mv_fc = $diode_mv_fc
 let gain_error_pct = (inject_mv_fc / diode_mv_fc - 1) * 100
 print diode_mv_fc inject_mv_fc gain_error_pct
 
@@ -63,9 +66,9 @@ tran 5n 8u 0 20n
 meas tran base avg v(shout) from=1u to=1.9u
 meas tran top max v(shout) from=2u to=6u
 meas tran bottom min v(shout) from=2u to=6u
-let q_parasitic_fc = (top - base) * 1000 / diode_mv_fc
+let q_parasitic_fc = (top - base) * 1000 / $diode_mv_fc
 if abs(bottom - base) > abs(top - base)
-  let q_parasitic_fc = (bottom - base) * 1000 / diode_mv_fc
+  let q_parasitic_fc = (bottom - base) * 1000 / $diode_mv_fc
 end
 print q_parasitic_fc
 .endc

@@ -19,6 +19,7 @@ tran 5n 8u 0 20n
 meas tran base avg v(shout) from=1u to=1.9u
 meas tran top max v(shout) from=2u to=6u
 let gain_0na = (top - base) * 1000 / 5
+set gain_0na = $&gain_0na
 
 * 50 nA
 alterparam leak_na=50
@@ -27,6 +28,7 @@ tran 5n 8u 0 20n
 meas tran base avg v(shout) from=1u to=1.9u
 meas tran top max v(shout) from=2u to=6u
 let gain_50na = (top - base) * 1000 / 5
+let gain_0na = $gain_0na
 
 let gain_change_pct = abs(gain_50na / gain_0na - 1) * 100
 print gain_0na gain_50na gain_change_pct

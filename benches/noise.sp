@@ -19,10 +19,12 @@ tran 5n 8u 0 20n
 meas tran base avg v(shout) from=1u to=1.9u
 meas tran top max v(shout) from=2u to=6u
 let volts_per_electron = (top - base) / (5e-15 / 1.602177e-19)
+print volts_per_electron
+set volts_per_electron = $&volts_per_electron
 
 * output noise, with each device's integrated share
 noise v(shout) vdet dec 20 100 100meg 1
-let enc_e = onoise_total / volts_per_electron
+let enc_e = onoise_total / $volts_per_electron
 print enc_e
 print all
 .endc

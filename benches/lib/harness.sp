@@ -7,7 +7,7 @@ Xbias vdd vref_csa vref_krum vref_sh vth vinj_lo vinj_hi ibias_csa ibias_krum ib
 + olecs_bench_bias step={step} threshold={threshold}
 
 * detector on the input pin
-Vdet vdet 0 5
+Vdet vdet 0 dc 5 ac 0
 Xdetector in vdet olecs_detector ileak={leak_na*1n} cdet={cdet} charge={charge_fc*1f} tcharge={tcharge}
 
 * strobe from the sequencer, 2 ns edges
