@@ -65,7 +65,7 @@ def deck(names, header, netlist):
 def parse(text, names):
     """{device: {column: value}} from ngspice's print lines; every value must be there."""
     values = {}
-    for name, column, number in re.findall(r"^@(\S+)\[(\w+)\]\s*=\s*(\S+)", text, re.M):
+    for name, column, number in re.findall(r"^@(\S+)\[(\w+)\][ \t]*=[ \t]*([-+0-9.eE]+)[ \t]*$", text, re.M):
         values.setdefault(name.lower(), {})[column] = float(number)
     missing = [name for name in names if set(values.get(name.lower(), {})) != set(COLUMNS)]
     if missing:

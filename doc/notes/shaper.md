@@ -1,28 +1,39 @@
-# Shaper first cut: problems met and open points
+# Shaper: problems met and open points
 
-The shaper is an inverting CR-RC^2 around one two-stage Miller op-amp. The input arm is C1 (12.7 pF) in series with R1a (47 kOhm), a T shunt of 15.2 pF and R1b (32 kOhm) into the summing node. The feedback is R2 (1.31 MOhm) in parallel with C2 (0.56 pF). The figures below are schematic simulations at tt (1.8 V, 27 C) with a 3 kOhm source standing in for the CSA follower and 5.02 pF on shout.
+The shaper is an inverting CR-RC^2 around one two-stage Miller op-amp. The input arm is C1 (12.7 pF) in series with R1a (35.8 kOhm), a T shunt of 8.9 pF and R1b (40.9 kOhm) into the summing node. The feedback is R2 (957 kOhm) in parallel with C2 (0.58 pF). The time constants are 0.14, 0.56 and 1.20 us. The figures below are schematic simulations of the whole channel with the CSA core as committed, 20 pF of detector and 5 nA of leakage.
 
 | Figure | tt |
 |---|---|
-| Peak for a 24.5 mV step with 1.8 us return (5 fC) | 100.4 mV, 20.1 mV/fC |
-| Peaking time from the step | 1.00 us |
-| Opposite lobe | -35% of the peak, 4.5 us after the step |
-| Loop crossover and phase margin | 35 MHz, 70 deg |
-| Supply rejection, vdd to shout, 100 kHz | -47 dB |
-| Output noise, 100 Hz to 100 MHz | 0.50 mV rms (155 e at 20.1 mV/fC) |
+| Gain at 5 fC | 20.01 mV/fC |
+| Peaking time at 5 fC, from the charge | 0.997 us |
+| Gain at 1 and 20 fC | 20.12, 19.79 mV/fC |
+| Opposite lobe, 5 fC | -32% of the peak, 4.6 us after the charge |
+| Shaper loop crossover and phase margin | 35.6 MHz, 66.8 deg |
+| Gain from vref_sh to shout, 100 kHz | 10.8 |
+| Shaper share of the ENC | 128 e (0.41 mV rms at shout) |
+
+| Corner | Gain, 1 to 20 fC (mV/fC) | Peaking time at 5 fC (us) | Shaper phase margin (deg) |
+|---|---|---|---|
+| tt | 19.79 to 20.12 | 1.00 | 66.8 |
+| ss_hot | 17.15 to 17.32 | 1.24 | 68.8 |
+| ss_cold | 16.68 to 17.06 | 1.09 | 66.6 |
+| ff_hot | 20.62 to 21.26 | 0.96 | 62.9 |
+| ff_cold | 22.53 to 22.90 | 0.78 | 62.9 |
+
+## Retune with the real CSA
+
+The first cut was tuned against a stand-in CSA whose output returned with 1.8 us. The real core returns with about 2.6 us at 5 nA and steps 4.2 mV/fC, so the channel peaked at 1.21 us with 22.6 mV/fC. A slower return adds its own low-pass tail to the pulse, so we had to shorten the network's time constants by about 25% rather than the 17% that the peaking time alone suggests. The resistors of the arm and R2 were shortened for this and the capacitors kept, because shrinking C1 instead raised the shaper noise to 154 e. The gain was then brought down by making C2 about 4% larger.
+
+With the time constants fixed, R1b and the T shunt can trade against each other. A larger R1b with a smaller shunt lowers the noise current that R1b sends into C2, so the shaper share fell from 140 e to 128 e while the shunt shrank from 15.2 to 8.9 pF. The pole spread grew (the first cut had 0.23, 0.73 and 1.26 us), which moved the opposite lobe earlier and made it slightly smaller. The noise gain from the op-amp input and from vref_sh fell from 17.5 to 10.8 at 100 kHz, which helps the op-amp's part of the supply rejection.
 
 ## Input pair at L = 0.5 um
 
 With the pair at 0.5 um and standard NMOS in the mirror, the pair had only 0.33 V across it and an output conductance of about 17 uS, so the first stage gained about 15 and the op-amp 59 dB. We moved the mirror and the second-stage driver to nfet_01v8_lvt, which lowers the first-stage node to 0.55 V, and lengthened the pair to 1 um. The open-loop gain is now 68 dB. The in-band loop gain is set by the gain-bandwidth product, not by this figure, so we went no further.
 
-## Noise of the resistor at the summing node
-
-The first network (R1b = 24 kOhm, T shunt 20 pF) gave 0.67 mV rms at shout, and R1b alone gave 0.45 mV of it. A resistor next to the summing node has its noise current integrated on C2 with only the feedback pole after it. Above that pole its noise reaches shout with a gain of about 1/(2 pi f C2 R1b), so it falls as R1b and C2 grow. We raised R1b and C2, made C1 larger and the T shunt smaller, and re-placed the poles for the same peaking time and gain. The T network can't give three equal poles (the time constants are now 0.24, 0.74 and 1.29 us), which is why the opposite lobe comes at 4.5 us rather than near 3 us as estimated in the channel architecture (Shaper).
-
 ## Open points
 
-The shaper's own noise is 0.50 mV rms at shout, about 155 e against the 100 e allowed for the shaper in the channel architecture (Budgets). R1b gives 0.33 mV and each mirror device about 0.19 mV, mostly channel thermal noise because the mirror's gm is close to the pair's. A longer, narrower mirror (4/2 um) barely reduced the noise in simulation. It also made the supply rejection worse (-38 dB), because the mirror's gate then sits well above the second-stage gate, so the two mirror sides run at different drain voltages and the tail ripple no longer cancels.
+The shaper's own noise is 128 e against the 100 e allowed for the shaper in the channel architecture (Budgets). R1b gives 81 e, each mirror device about 49 e and the input pair 35 e and 26 e. One more step in the same direction (R1b near 54 kOhm, a 6.5 pF shunt) gave 126 e, but its peaking time stayed at 0.95 us in our tuning runs, so we kept the present values. Beyond that we expect the noise to fall only with larger capacitors throughout the network, which costs area. A longer, narrower mirror (4/2 um) barely reduced the noise in the first cut and made the supply rejection worse.
 
-The noise gain from vref_sh (and from the op-amp input) to shout is 17 at 100 kHz, not the 7 assumed in the channel architecture (Shaper). The op-amp path is still at -47 dB at shout, which is 72 dB of input-referred rejection. Ripple or noise on vref_sh reaches shout with 25 dB of gain at 100 kHz, so the vref_sh filter at the bench matters more than expected.
+The gain at tt scales directly with the CSA step, and the 0.3 mV/fC window is 1.5%. A change in the core that moves the step or tau_f by a few percent will need the network to be retuned again. The corner spread (16.7 to 22.9 mV/fC) is inside the specification's 15 to 25 mV/fC with 1.7 mV/fC to spare at ss_cold, where Cf and the shaper capacitors are high and the peaking time is long.
 
-Beyond tt, the simulations cover ss at 1.62 V and -40 C (operating point, pulse, loop gain, supply rejection) and ff at 1.98 V and -40 C (loop gain only), both with nominal resistors and capacitors. Every device stays in saturation at ss, 1.62 V, -40 C, and the tail has the least room (0.35 V across it). The corners with high or low resistance and capacitance, and mismatch, are not covered yet.
+Mismatch samples and the psrr row with the shaper alone are not covered yet. The whole-channel supply rejection is 9.6 dB at tt, and it is set by the core, not the shaper (csa_out alone is at 24.8 dB).
