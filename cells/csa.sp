@@ -3,35 +3,79 @@
 .subckt olecs_csa vdd vss in out vref_csa ibias
 
 * bias reference, 20 uA
-XMref ibias ibias vss vss sky130_fd_pr__nfet_01v8 w=5 l=2 ad=1.45 as=1.45 pd=10.58 ps=10.58
-XMrefp pbias ibias vss vss sky130_fd_pr__nfet_01v8 w=5 l=2 ad=1.45 as=1.45 pd=10.58 ps=10.58
-XMpdiode pbias pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XMref ibias ibias vss vss sky130_fd_pr__nfet_01v8 w=10 l=6 ad=2.9 as=2.9 pd=20.58 ps=20.58
+XMrefp pdiode ibias vss vss sky130_fd_pr__nfet_01v8 w=10 l=6 ad=2.9 as=2.9 pd=20.58 ps=20.58
+XMpdiode pdiode pdiode vdd vdd sky130_fd_pr__pfet_01v8_lvt w=48 l=2 ad=13.92 as=13.92 pd=96.58 ps=96.58
 
-* cascode gate bias
-XMcnsrc ncasc pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMcndiode ncasc ncasc vss vss sky130_fd_pr__nfet_01v8 w=1 l=7.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMcpsink pcasc fbias vss vss sky130_fd_pr__nfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
-XMcpdiode pcasc pcasc vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* PMOS gate filter, about 1 MOhm and 20 pF to vdd
+* Every source gated by pbias sits on vdd, and the filter holds their gate-source voltage
+* free of supply ripple. It settles in about 0.1 ms after power-up.
+XRpb1 pdiode pb1 vss sky130_fd_pr__res_high_po_0p35 l=250
+XRpb2 pb1 pb2 vss sky130_fd_pr__res_high_po_0p35 l=250
+XRpb3 pb2 pb3 vss sky130_fd_pr__res_high_po_0p35 l=250
+XRpb4 pb3 pbias vss sky130_fd_pr__res_high_po_0p35 l=250
+XCpb1 vdd pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=40 l=20 ad=11.6 as=11.6 pd=80.58 ps=80.58
+XCpb2 vdd pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=40 l=20 ad=11.6 as=11.6 pd=80.58 ps=80.58
+
+* NMOS cascode gate, filtered to vss
+XMcnsrc ncdiode pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=14 l=2 ad=2.9 as=2.9 pd=20.58 ps=20.58
+XMcndiode ncdiode ncdiode vss vss sky130_fd_pr__nfet_01v8 w=1 l=7.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XRnc1 ncdiode nc1 vss sky130_fd_pr__res_high_po_0p35 l=250
+XRnc2 nc1 nc2 vss sky130_fd_pr__res_high_po_0p35 l=250
+XRnc3 nc2 nc3 vss sky130_fd_pr__res_high_po_0p35 l=250
+XRnc4 nc3 ncasc vss sky130_fd_pr__res_high_po_0p35 l=250
+XCnc vss ncasc vss vss sky130_fd_pr__nfet_01v8 w=40 l=20 ad=11.6 as=11.6 pd=80.58 ps=80.58
+
+* PMOS cascode gate, filtered to vdd
+XMcpsink pcdiode fbias vss vss sky130_fd_pr__nfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
+XMcpdiode pcdiode pcdiode vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XRpc1 pcdiode pc1 vss sky130_fd_pr__res_high_po_0p35 l=250
+XRpc2 pc1 pc2 vss sky130_fd_pr__res_high_po_0p35 l=250
+XRpc3 pc2 pc3 vss sky130_fd_pr__res_high_po_0p35 l=250
+XRpc4 pc3 pcasc vss sky130_fd_pr__res_high_po_0p35 l=250
+XCpc vdd pcasc vdd vdd sky130_fd_pr__pfet_01v8_lvt w=40 l=20 ad=11.6 as=11.6 pd=80.58 ps=80.58
+
+* tail cascode gate
+XMtcsrc tcdiode tcdiode vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMtcsink tcdiode ibias vss vss sky130_fd_pr__nfet_01v8 w=2.5 l=6 ad=0.73 as=0.73 pd=5.58 ps=5.58
+XRtc1 tcdiode tc1 vss sky130_fd_pr__res_high_po_0p35 l=250
+XRtc2 tc1 tc2 vss sky130_fd_pr__res_high_po_0p35 l=250
+XRtc3 tc2 tc3 vss sky130_fd_pr__res_high_po_0p35 l=250
+XRtc4 tc3 tcasc vss sky130_fd_pr__res_high_po_0p35 l=250
+XCtc vdd tcasc vdd vdd sky130_fd_pr__pfet_01v8_lvt w=40 l=20 ad=11.6 as=11.6 pd=80.58 ps=80.58
+
+* tail, 30:1 from the reference in two halves
+* The tail is cascoded because ripple on the common source reaches csa_in through the
+* input device's 1.2 pF of gate capacitance and comes out amplified by Cin/Cf.
+XMtail1 tail_top pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=720 l=2 ad=208.8 as=208.8 pd=1440.58 ps=1440.58
+XMtail2 tail_top pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=720 l=2 ad=208.8 as=208.8 pd=1440.58 ps=1440.58
+XMtcasc tail tcasc tail_top vdd sky130_fd_pr__pfet_01v8_lvt w=960 l=1 ad=278.4 as=278.4 pd=1920.58 ps=1920.58
 
 * input pair, n-well on the common source
-* tail 30:1 from the reference, wide for a low saturation voltage at the slow cold corner
-XMtail tail pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=240 l=1 ad=69.6 as=69.6 pd=480.58 ps=480.58
 * 400 um wide for series noise against 20 pF. L is 0.8 rather than 0.5 because the input
 * device's output resistance sets the fold node and, with it, the open-loop gain.
 XMin fold_out in tail tail sky130_fd_pr__pfet_01v8_lvt w=400 l=0.8 ad=116 as=116 pd=800.58 ps=800.58
 XMref_in fold_ref vref_csa tail tail sky130_fd_pr__pfet_01v8_lvt w=400 l=0.8 ad=116 as=116 pd=800.58 ps=800.58
 
-* fold sinks, 360 uA each (18:1), long channel for low noise
-XMsink_out fold_out ibias vss vss sky130_fd_pr__nfet_01v8 w=90 l=2 ad=26.1 as=26.1 pd=180.58 ps=180.58
-XMsink_ref fold_ref ibias vss vss sky130_fd_pr__nfet_01v8 w=90 l=2 ad=26.1 as=26.1 pd=180.58 ps=180.58
+* fold sinks, 360 uA each (18:1)
+* L = 6 because their flicker noise falls as 1/L^2 at fixed current. W is held low so that
+* their transconductance, and with it their thermal noise, stays small.
+XMsink_out fold_out ibias vss vss sky130_fd_pr__nfet_01v8 w=180 l=6 ad=52.2 as=52.2 pd=360.58 ps=360.58
+XMsink_ref fold_ref ibias vss vss sky130_fd_pr__nfet_01v8 w=180 l=6 ad=52.2 as=52.2 pd=360.58 ps=360.58
+
+* ripple trim
+* The mirror node follows vdd while the high node stays put, so the capacitance of each to
+* the other rail pushes a ripple current into the high node. This MIM draws about the same
+* current from the reference branch, which cancels it through the mirror.
+XCtrim fold_ref vdd sky130_fd_pr__cap_mim_m3_1 w=10 l=10
 
 * NMOS cascodes
 XMcn_out high ncasc fold_out vss sky130_fd_pr__nfet_01v8 w=60 l=1.5 ad=17.4 as=17.4 pd=120.6 ps=120.6
 XMcn_ref mirror ncasc fold_ref vss sky130_fd_pr__nfet_01v8 w=60 l=1.5 ad=17.4 as=17.4 pd=120.6 ps=120.6
 
 * cascoded PMOS mirror load, 60 uA per branch
-XMcp_out high pcasc load_out vdd sky130_fd_pr__pfet_01v8_lvt w=80 l=1 ad=23.2 as=23.2 pd=160.6 ps=160.6
-XMcp_ref mirror pcasc load_ref vdd sky130_fd_pr__pfet_01v8_lvt w=80 l=1 ad=23.2 as=23.2 pd=160.6 ps=160.6
+XMcp_out high pcasc load_out vdd sky130_fd_pr__pfet_01v8_lvt w=160 l=2 ad=46.4 as=46.4 pd=320.58 ps=320.58
+XMcp_ref mirror pcasc load_ref vdd sky130_fd_pr__pfet_01v8_lvt w=160 l=2 ad=46.4 as=46.4 pd=320.58 ps=320.58
 XMload_out load_out mirror vdd vdd sky130_fd_pr__pfet_01v8_lvt w=80 l=2 ad=23.2 as=23.2 pd=160.58 ps=160.58
 XMload_ref load_ref mirror vdd vdd sky130_fd_pr__pfet_01v8_lvt w=80 l=2 ad=23.2 as=23.2 pd=160.58 ps=160.58
 
@@ -40,9 +84,11 @@ XCcomp high vss sky130_fd_pr__cap_mim_m3_1 w=40 l=40
 
 * native source follower, 20 uA
 * small W/L, so that about 0.4 V of Vgs keeps the high node clear of the NMOS cascode
-XMfollow vdd high out vss sky130_fd_pr__nfet_03v3_nvt w=1.5 l=0.9 ad=0.435 as=0.435 pd=3.58 ps=3.58
+XMfollow fdrain high out vss sky130_fd_pr__nfet_03v3_nvt w=1.5 l=0.9 ad=0.435 as=0.435 pd=3.58 ps=3.58
+* native cascode on the follower drain, so its output conductance no longer sees vdd
+XMfcasc vdd ncasc fdrain vss sky130_fd_pr__nfet_03v3_nvt w=20 l=0.9 ad=5.8 as=5.8 pd=40.58 ps=40.58
 * the sink runs at low overdrive because csa_out swings down to 0.2 V
-XMfsrc fbias pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMfsrc fbias pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=2 ad=5.8 as=5.8 pd=40.58 ps=40.58
 XMfdiode fbias fbias vss vss sky130_fd_pr__nfet_01v8 w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
 XMfsink out fbias vss vss sky130_fd_pr__nfet_01v8 w=40 l=1 ad=11.6 as=11.6 pd=80.58 ps=80.58
 

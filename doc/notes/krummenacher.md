@@ -21,3 +21,7 @@ A plain pseudo-resistor has no defined value and would leave the tail unsettled 
 ## Baseline moves with leakage
 
 At zero leakage Ma carries four times Mb's current, so csa_out sits 0.10 V above vref_krum (0.551 V at tt). With 50 nA it sits at 0.431 V.
+
+## Supply ripple through the tail
+
+The tail's drain junction and gate overlap give a few fF from vdd-referred nodes to the common source, and the tail has about 3 nS of output conductance. Ma's finger on csa_in passes its share of that ripple current straight into Cf. At 100 kHz this path puts 3.2 mV/V on csa_out at tt, both before and after the CSA's second pass, which is about a third of what is left. A cascode on the tail would not help, because its drain junction would couple in the same way. The fix is left open, since holding the common source with a capacitor would slow the fast return and change tau_f.
