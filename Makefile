@@ -4,7 +4,7 @@ CONFIG := signoff/olecs.toml
 CORNERS := tt,ss_hot,ss_cold,ff_hot,ff_cold
 PYTHON ?= python3
 
-.PHONY: typ corners mc optable test unit signoff clean
+.PHONY: typ corners mc optable results test unit signoff clean
 
 # 5 fC through the detector with 5 nA of leakage
 typ:
@@ -20,6 +20,11 @@ mc:
 optable:
 	signoff sim $(CONFIG) optable --corner tt,ss_cold --samples 0 --schematic --out build/optable
 	$(PYTHON) scripts/optable.py build/optable > doc/operating_points.rst
+
+# the README's results table from a whole sign-off run of the working tree
+results:
+	signoff run $(CONFIG) --out build/results || true
+	$(PYTHON) scripts/results_table.py $(CONFIG) build/results "signoff run of commit $$(git describe --always --dirty)" README.md
 
 unit:
 	$(PYTHON) -m pytest -q tests

@@ -1,0 +1,87 @@
+"""Tests for scripts/results_table.py."""
+
+import sys
+from pathlib import Path
+
+import pytest
+
+sys.path.insert(0, str(Path(__file__).parent.parent / "scripts"))
+import results_table  # noqa: E402
+
+TABLE = """| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
+|---|---|---|---|---|---|---|---|
+| Gain | at least 15, at most 25 | 16.8 | mV/fC | ss_cold | 16.8 | 22.9 | met on the schematic |
+| Noise | at most 1000 |  | e- |  |  |  | not measured |
+"""
+VALUES = """row,where,value,unit,netlist
+gain,tt,20.2,mV/fC,schematic
+gain,tt,19.8,mV/fC,schematic
+gain,ss_cold,16.8,mV/fC,schematic
+"""
+CONFIG = """
+[[spec]]
+name = "gain"
+figure = "gain.gain_mv_fc"
+min = 15
+max = 25
+unit = "mV/fC"
+about = "Gain"
+
+[[spec]]
+name = "noise"
+figure = "noise.enc_e"
+max = 1000
+unit = "e-"
+about = "Noise"
+"""
+
+
+@pytest.fixture
+def run(tmp_path):
+    (tmp_path / "spec").mkdir()
+    (tmp_path / "spec" / "table.md").write_text(TABLE)
+    (tmp_path / "spec" / "values.csv").write_text(VALUES)
+    (tmp_path / "olecs.toml").write_text(CONFIG)
+    return tmp_path
+
+
+def test_typical_gives_the_range_in_either_order():
+    assert results_table.typical([20.2, 19.8]) == "19.8 to 20.2"
+    assert results_table.typical([19.8, 20.2]) == "19.8 to 20.2"
+    assert results_table.typical([1.0]) == "1"
+    assert results_table.typical([]) == "not measured"
+
+
+def test_limits_read_as_words():
+    assert results_table.limit({"min": 1, "max": 1}) == "exactly 1"
+    assert results_table.limit({"min": 15, "max": 25, "unit": "mV/fC"}) == "15 to 25 mV/fC"
+    assert results_table.limit({"max": 1000, "unit": "e-"}) == "at most 1000 e-"
+    assert results_table.limit({"min": 30, "unit": "dB"}) == "at least 30 dB"
+
+
+def test_table_takes_tt_from_values_and_worst_from_signoff(run):
+    text = results_table.table(run / "olecs.toml", run, "a test run")
+    assert "| Gain (gain) | 15 to 25 mV/fC | 19.8 to 20.2 | 16.8 mV/fC | ss_cold | met on the schematic |" in text
+    assert "| Noise (noise) | at most 1000 e- | not measured |  |  | not measured |" in text
+
+
+def test_a_garbled_table_fails(run):
+    (run / "spec" / "table.md").write_text(TABLE + "| broken line |\n")
+    with pytest.raises(SystemExit):
+        results_table.table(run / "olecs.toml", run, "a test run")
+
+
+def test_a_row_missing_from_the_run_fails(run):
+    (run / "spec" / "table.md").write_text(TABLE.replace("| Noise |", "| Other |"))
+    with pytest.raises(SystemExit):
+        results_table.table(run / "olecs.toml", run, "a test run")
+
+
+def test_readme_block_is_replaced_once(tmp_path):
+    readme = tmp_path / "README.md"
+    readme.write_text("# Title\n\n<!-- results -->\nold\n<!-- /results -->\n\nrest\n")
+    results_table.into_readme(readme, "new table")
+    assert readme.read_text() == "# Title\n\n<!-- results -->\nnew table\n<!-- /results -->\n\nrest\n"
+    readme.write_text("# Title without a block\n")
+    with pytest.raises(SystemExit):
+        results_table.into_readme(readme, "new table")

@@ -23,7 +23,8 @@ voltages and the threshold come from the MCU side.
 
 ## Results
 
-RESULTS
+<!-- results -->
+<!-- /results -->
 
 ## Use
 
