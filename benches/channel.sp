@@ -23,19 +23,25 @@ let hits = risingedges(v(hit), v(vdd)[0] / 2)
 let peak_mv = (top - base) * 1000
 print hits peak_mv
 
-* 20 fC with no leakage, where the slow mirror overshoots most
+* 20 fC with no leakage, and the highest point of shout after its opposite lobe
 alterparam charge_fc=20
 alterparam leak_na=0
 reset
 tran 5n 40u 0 20n
+meas tran base avg v(shout) from=1u to=1.9u
+meas tran late max v(shout) from=6u to=40u
 let hits_20fc_0na = risingedges(v(hit), v(vdd)[0] / 2)
-print hits_20fc_0na
+let late_lobe_mv_0na = (late - base) * 1000
+print hits_20fc_0na late_lobe_mv_0na
 
 * 20 fC with 50 nA
 alterparam leak_na=50
 reset
 tran 5n 40u 0 20n
+meas tran base avg v(shout) from=1u to=1.9u
+meas tran late max v(shout) from=6u to=40u
 let hits_20fc_50na = risingedges(v(hit), v(vdd)[0] / 2)
-print hits_20fc_50na
+let late_lobe_mv_50na = (late - base) * 1000
+print hits_20fc_50na late_lobe_mv_50na
 .endc
 .end

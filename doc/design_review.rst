@@ -108,9 +108,12 @@ Findings of a second reading
      - After 20 fC the slow mirror keeps sinking too much as csa_out regains its baseline, and
        the overshoot comes through the shaper as a third lobe above vth, a second hit.
      - Serious
-     - SLOWMIRROR
+     - The slow mirror is a stack of long lvt diodes with 25 pF of Ck, so Ck/g_m is about 41
+       tau_f with no leakage and 28 tau_f with 50 nA. The highest point of shout after the
+       opposite lobe of a 20 fC pulse is now 3 to 6 mV above the baseline, against a 50 mV
+       threshold.
      - Own rows hit_20fc_no_leakage and hit_20fc_full_leakage on the channel bench, at every
-       corner.
+       corner, which also prints that late lobe (late_lobe_mv_0na, late_lobe_mv_50na).
    * - S2
      - The tester sees hit counts only, so a constant parasitic strobe charge (0.18 fC for
        0.1 fF of stray from a 1.8 V strobe) shifts the threshold it finds by about 7%.
@@ -123,5 +126,7 @@ Findings of a second reading
      - The CSA tail carries all vdd ripple; a 1% imbalance between the pair halves turns it
        into csa_out ripple that matched runs never show.
      - Moderate
-     - TAILPSRR
+     - The CSA tail is cascoded and its gate is filtered to vdd, so its ripple current is small
+       before any imbalance acts on it. The row still misses with the nominal rejection (see
+       supply_rejection), and the 16 samples spread it by only about 1.5 dB.
      - Own row supply_rejection_mismatch: the psrr bench over 16 fixed-seed mismatch samples.
