@@ -19,7 +19,7 @@ mc:
 # operating points of every stack, written to doc/operating_points.rst
 optable:
 	signoff sim $(CONFIG) optable --corner tt,ss_cold --samples 0 --schematic --out build/optable
-	$(PYTHON) scripts/optable.py build/optable > doc/operating_points.rst
+	$(PYTHON) scripts/optable.py --collect build/optable tt,ss_cold "signoff sim of commit $$(git describe --always --dirty)" > doc/operating_points.rst
 
 # the README's results table from a whole sign-off run of the working tree
 results:

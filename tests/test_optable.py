@@ -54,7 +54,14 @@ def test_parse_needs_every_column_of_every_device():
 def test_collect_needs_a_table_for_each_corner(tmp_path):
     (tmp_path / "tt").mkdir()
     (tmp_path / "tt" / "operating_points.csv").write_text(
-        "device,model,id,vgs,vds,vth,vdsat,margin\nm.xdut.xm1.mn,sky130_fd_pr__nfet_01v8,1e-6,0.6,0.5,0.4,0.1,0.4\n")
+        "device,model,role,id,vgs,vds,vth,vdsat,margin\nm.xdut.xm1.mn,sky130_fd_pr__nfet_01v8,analog,1e-6,0.6,0.5,0.4,0.1,0.4\n")
     assert "xdut.xm1" in optable.collect(tmp_path, ["tt"])
     with pytest.raises(SystemExit):
         optable.collect(tmp_path, ["tt", "ss_cold"])
+
+
+def test_roles_keep_switches_and_capacitors_out_of_the_judged_set():
+    assert optable.role("m.xdut.xcore.xcsa.xmin.msky130_fd_pr__pfet_01v8_lvt") == "analog"
+    assert optable.role("m.xdut.xcore.xkrum.xck1.msky130_fd_pr__nfet_01v8_lvt") == "capacitor"
+    assert optable.role("m.xdut.xcore.xinject.xmhin.msky130_fd_pr__nfet_01v8") == "switch"
+    assert optable.role("m.xdut.xcomparator.xmin.msky130_fd_pr__nfet_01v8") == "logic"
