@@ -17,7 +17,7 @@ XRpb4 pb3 pbias vss sky130_fd_pr__res_high_po_0p35 l=250
 XCpb1 vdd pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=40 l=20 ad=11.6 as=11.6 pd=80.58 ps=80.58
 XCpb2 vdd pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=40 l=20 ad=11.6 as=11.6 pd=80.58 ps=80.58
 
-* NMOS cascode gate, filtered to vss
+* follower cascode gate, filtered to vss
 XMcnsrc ncdiode pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=14 l=2 ad=2.9 as=2.9 pd=20.58 ps=20.58
 XMcndiode ncdiode ncdiode vss vss sky130_fd_pr__nfet_01v8 w=1 l=7.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XRnc1 ncdiode nc1 vss sky130_fd_pr__res_high_po_0p35 l=250
@@ -69,9 +69,20 @@ XMsink_ref fold_ref ibias vss vss sky130_fd_pr__nfet_01v8 w=180 l=6 ad=52.2 as=5
 * current from the reference branch, which cancels it through the mirror.
 XCtrim fold_ref vdd sky130_fd_pr__cap_mim_m3_1 w=10 l=10
 
-* NMOS cascodes
-XMcn_out high ncasc fold_out vss sky130_fd_pr__nfet_01v8 w=60 l=1.5 ad=17.4 as=17.4 pd=120.6 ps=120.6
-XMcn_ref mirror ncasc fold_ref vss sky130_fd_pr__nfet_01v8 w=60 l=1.5 ad=17.4 as=17.4 pd=120.6 ps=120.6
+* regulated NMOS cascodes
+* Each fold node holds the gate of its own boost device, so the fold nodes sit one lvt Vgs
+* above vss and no longer follow the mirror node, which moves with vdd. Both sides are
+* regulated to keep the common-mode ripple on the fold nodes matched. 40/1 keeps the gate
+* capacitance low, so the boost loop stays well above the CSA crossover.
+XMcn_out high gate_out fold_out vss sky130_fd_pr__nfet_01v8 w=40 l=1 ad=11.6 as=11.6 pd=80.58 ps=80.58
+XMcn_ref mirror gate_ref fold_ref vss sky130_fd_pr__nfet_01v8 w=40 l=1 ad=11.6 as=11.6 pd=80.58 ps=80.58
+
+* cascode boost, 4 uA each
+XMbsrc_out gate_out pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=19.2 l=4 ad=5.57 as=5.57 pd=39 ps=39
+XMbsrc_ref gate_ref pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=19.2 l=4 ad=5.57 as=5.57 pd=39 ps=39
+* wide and in weak inversion, so that the fold node stays under 0.5 V at ss_cold
+XMboost_out gate_out fold_out vss vss sky130_fd_pr__nfet_01v8_lvt w=40 l=2 ad=11.6 as=11.6 pd=80.58 ps=80.58
+XMboost_ref gate_ref fold_ref vss vss sky130_fd_pr__nfet_01v8_lvt w=40 l=2 ad=11.6 as=11.6 pd=80.58 ps=80.58
 
 * cascoded PMOS mirror load, 60 uA per branch
 XMcp_out high pcasc load_out vdd sky130_fd_pr__pfet_01v8_lvt w=160 l=2 ad=46.4 as=46.4 pd=320.58 ps=320.58

@@ -34,14 +34,31 @@ XMb2 slow out source source sky130_fd_pr__pfet_01v8_lvt w=0.5 l=8 ad=0.145 as=0.
 XMb3 slow out source source sky130_fd_pr__pfet_01v8_lvt w=0.5 l=8 ad=0.145 as=0.145 pd=1.58 ps=1.58
 XMb4 slow out source source sky130_fd_pr__pfet_01v8_lvt w=0.5 l=8 ad=0.145 as=0.145 pd=1.58 ps=1.58
 
-* slow mirror, stacked long devices for low transconductance
-XMd1 slow slow slow1 vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=20 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XMd2 slow1 slow slow2 vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=20 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XMd3 slow2 slow vss vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=20 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XMm1 in slow mirror1 vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=20 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XMm2 mirror1 slow mirror2 vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=20 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XMm3 mirror2 slow vss vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=20 ad=0.12 as=0.12 pd=1.42 ps=1.42
-* Ck, about 25 pF, so that Ck/gm is near 30 tau_f
-XCk1 vss slow vss vss sky130_fd_pr__nfet_01v8_lvt w=90 l=20 ad=26.1 as=26.1 pd=180.6 ps=180.6
-XCk2 vss slow vss vss sky130_fd_pr__nfet_01v8_lvt w=90 l=20 ad=26.1 as=26.1 pd=180.6 ps=180.6
+* slow mirror, source-degenerated
+* A long diode would need 0.7 V of gate at 64 nA and 85 C, which leaves Mb in triode.
+* About 2.6 MOhm under a wide device keeps gm as low with the gate 0.14 to 0.27 V lower.
+XMd slow slow diode_source vss sky130_fd_pr__nfet_01v8_lvt w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XRd1 diode_source diode_source1 vss sky130_fd_pr__res_high_po_0p35 l=323
+XRd2 diode_source1 diode_source2 vss sky130_fd_pr__res_high_po_0p35 l=323
+XRd3 diode_source2 diode_source3 vss sky130_fd_pr__res_high_po_0p35 l=323
+XRd4 diode_source3 diode_source4 vss sky130_fd_pr__res_high_po_0p35 l=323
+XRd5 diode_source4 diode_source5 vss sky130_fd_pr__res_high_po_0p35 l=323
+XRd6 diode_source5 diode_source6 vss sky130_fd_pr__res_high_po_0p35 l=323
+XRd7 diode_source6 diode_source7 vss sky130_fd_pr__res_high_po_0p35 l=323
+XRd8 diode_source7 vss vss sky130_fd_pr__res_high_po_0p35 l=323
+XMm in slow sink_source vss sky130_fd_pr__nfet_01v8_lvt w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XRm1 sink_source sink_source1 vss sky130_fd_pr__res_high_po_0p35 l=323
+XRm2 sink_source1 sink_source2 vss sky130_fd_pr__res_high_po_0p35 l=323
+XRm3 sink_source2 sink_source3 vss sky130_fd_pr__res_high_po_0p35 l=323
+XRm4 sink_source3 sink_source4 vss sky130_fd_pr__res_high_po_0p35 l=323
+XRm5 sink_source4 sink_source5 vss sky130_fd_pr__res_high_po_0p35 l=323
+XRm6 sink_source5 sink_source6 vss sky130_fd_pr__res_high_po_0p35 l=323
+XRm7 sink_source6 sink_source7 vss sky130_fd_pr__res_high_po_0p35 l=323
+XRm8 sink_source7 vss vss sky130_fd_pr__res_high_po_0p35 l=323
+
+* Ck, about 26 pF
+* PMOS in accumulation with its well on vss. The slow node sits at 0.30 to 0.65 V, where an
+* NMOS inversion capacitor would lose up to 30% of its value.
+XCk1 vss slow vss vss sky130_fd_pr__pfet_01v8 w=90 l=20 ad=26.1 as=26.1 pd=180.6 ps=180.6
+XCk2 vss slow vss vss sky130_fd_pr__pfet_01v8 w=90 l=20 ad=26.1 as=26.1 pd=180.6 ps=180.6
 .ends olecs_krummenacher

@@ -1,26 +1,59 @@
 # Krummenacher network notes
 
-The network is a pfet_01v8_lvt pair with a 100 nA tail. Ma is four equal fingers with one drain on csa_in and three on vss. Mb's current feeds a stacked long nfet_01v8_lvt diode with Ck on its gate, and the matching stack sinks that current from csa_in. These notes record what went wrong on the way to the first cut and where it still falls short of the plan in "OLECS channel architecture".
+The network is a pfet_01v8_lvt pair with a 100 nA tail. Ma is four equal fingers with one drain on csa_in and three on vss. Mb's current feeds a source-degenerated nfet_01v8_lvt diode with Ck on its gate, and a matching degenerated device sinks that current from csa_in. These notes record what went wrong on the way and where the network still falls short of the plan in "OLECS channel architecture".
 
-## Overshoot after a pulse
+## Slow mirror
 
-The slow mirror sees the full pair current, while the fast path sees only one finger of Ma. The slow path is therefore four times stronger than the fast one, and after a pulse the mirror has integrated enough to push csa_out above its baseline by roughly N tau_f / tau_slow of the step. With 11 pF of Ck (20 tau_f at 0 nA, 14 tau_f at 50 nA) a 5 fC pulse overshot by 14%. Ck is now 25 pF of MOS capacitance (3600 um2), and the diode is three 0.42/20 devices in series, which lowers its transconductance to 0.22 uS at 23 nA and 0.42 uS at 63 nA. That gives Ck/gm of 41 tau_f at 0 nA and 28 tau_f at 50 nA, and an overshoot of 8% to 10% of the step. We stopped just short of 30 tau_f at 50 nA. Each further halving of the overshoot costs another doubling of Ck, so the shaper's response to the overshoot should be checked before more area is spent.
+The diode and the sink are each an 8/4 nfet_01v8_lvt in weak inversion over 2.58 MOhm of res_high_po_0p35, eight 323 um segments in series. The resistor sets the transconductance, so the diode gives 0.22 to 0.27 uS at tt over the whole leakage range with its gate at only 0.38 to 0.54 V. The first trial used one 350 um res_xhigh_po segment of the same value, which is about an eighth of the length, but that resistor loses its temperature coefficient in ngspice and can give a false operating point, so the kit's res_high_po is used instead.
 
-## Mb near the edge of saturation
+Ck is two 90/20 pfet_01v8 in accumulation, gate on the slow node and source, drain and well on vss, about 26 pF at tt. An NMOS inversion capacitor would lose up to 30% of its value over the 0.30 to 0.65 V where the slow node now sits.
 
-With 5/1 fingers the common source sat only 0.13 V above the slow diode, and with 50 nA of leakage the diode rises to 0.74 V. The fingers are now 0.5/8, which raises the common source by about 0.25 V. Mb keeps 88 mV of margin at tt with 50 nA. At ss_cold the margin is 286 mV. Even when a large pulse pushes Mb into triode, the fixed tail keeps its current, so the gain does not collapse.
+Ck/gm against tau_f, with tau_f taken from the charge's arrival to the point where csa_out has recovered all but 1/e of its step:
+
+| Leakage (nA) | Diode current at tt (nA) | tau_f at tt (us) | Ck/gm at tt (tau_f) | tau_f at ff_hot (us) | Ck/gm at ff_hot (tau_f) |
+|---|---|---|---|---|---|
+| 0 | 23 | 3.26 | 36.4 | 3.39 | 28.1 |
+| 5 | 27 | 3.03 | 37.5 | 3.19 | 29.1 |
+| 10 | 31 | 2.87 | 38.3 | 3.05 | 29.8 |
+| 20 | 39 | 2.67 | 39.3 | 2.88 | 30.5 |
+| 30 | 47 | 2.58 | 39.5 | 2.83 | 30.4 |
+| 40 | 55 | 2.56 | 39.0 | 2.87 | 29.4 |
+| 50 | 63 | 2.59 | 37.8 | 3.05 | 27.2 |
+
+After a 5 fC pulse csa_out overshoots its baseline by 6.1% to 7.6% of the step at tt and ss_cold and by about 9% at ff_hot.
+
+## Gain collapse with 50 nA at 85 C
+
+The first cut used a diode of three stacked 0.42/20 devices and the same stack as the sink. At ff_hot with 50 nA the diode carries 64 nA and needs 0.70 V of gate, while the pair's common source sat only 0.75 V above vss. Mb was left with 50 mV of Vds against 0.20 V of Vdsat, and the 5 fC gain fell from 21.8 to 7.7 mV/fC (65%). A stack behaves like one long device, so its gate rises by about 2I/gm above threshold, while a resistor-degenerated device needs only about I/gm above its weak-inversion Vgs for the same gm. The degenerated diode therefore sits 0.14 to 0.27 V lower than the stack did at tt, ss_cold and ff_hot. Its gm is the same as the stack's at 23 nA and a third lower at 63 nA.
+
+Operating point at 0 and 50 nA, with the margin taken as Vds minus the model's Vdsat:
+
+| Corner | Leakage (nA) | csa_out (V) | Common source (V) | Slow node (V) | Mb margin (V) | Sink Vds (V) | Tail margin (V) |
+|---|---|---|---|---|---|---|---|
+| tt | 0 | 0.552 | 0.995 | 0.380 | 0.54 | 0.29 | 0.67 |
+| tt | 50 | 0.433 | 0.948 | 0.542 | 0.29 | 0.19 | 0.72 |
+| ss_cold | 0 | 0.532 | 1.201 | 0.467 | 0.67 | 0.29 | 0.31 |
+| ss_cold | 50 | 0.429 | 1.160 | 0.643 | 0.43 | 0.17 | 0.36 |
+| ff_hot | 0 | 0.568 | 0.802 | 0.301 | 0.40 | 0.30 | 1.01 |
+| ff_hot | 50 | 0.438 | 0.751 | 0.449 | 0.16 | 0.21 | 1.06 |
+
+The sink's Vdsat is 30 to 50 mV in weak inversion, so 0.17 V of Vds leaves it well in saturation. At ff_hot with 50 nA a 20 fC pulse takes csa_out down by 65 mV and the common source by 38 mV, and Mb keeps at least 0.11 V of margin.
+
+## Gain change that remains at ff_hot
+
+With the network saturated, the leakage gain change is 2.3% to 3.6% at four corners and 13.7% at ff_hot. The csa_out step itself is 14% smaller with 50 nA at ff_hot, while tau_f changes less than it does at tt. At csa_out of 0.44 V the CSA's high node sits at 0.74 V, which leaves its NMOS output cascode with 0.22 V of Vds, and the cascode's output conductance rises from 6.7 to 17 uS. The CSA's open-loop gain drops, and its charge gain with it. Raising vref_krum in a test deck, so that csa_out returns to 0.57 V with 50 nA, brings the change at ff_hot down to 1.8%. The remaining margin therefore has to come from the CSA's headroom at low csa_out.
+
+## Baseline moves with leakage
+
+At zero leakage Ma carries four times Mb's current, so csa_out sits 0.10 V above vref_krum (0.552 V at tt). With 50 nA it sits at 0.433 V.
 
 ## tau_f is longer than planned
 
-The fingers run in moderate inversion, so the pair's transconductance is lower than the weak-inversion estimate. The 1/e decay time at tt is 2.8 us at 0 nA, 2.6 us at 5 nA and 2.2 us at 50 nA (1.8 us and 1.2 us in the plan). The change with leakage is smaller than planned, which helps the leakage gain row.
+The fingers run in moderate inversion, so the pair's transconductance is lower than the weak-inversion estimate. Measured as in the table above, tau_f at tt is 3.3 us at 0 nA and 2.6 us at 50 nA (1.8 us and 1.2 us in the plan). The measure includes the rise of the step. The change with leakage is smaller than planned, which helps the leakage gain row.
 
 ## Tail gate filter
 
 A plain pseudo-resistor has no defined value and would leave the tail unsettled for tens of milliseconds after power-up. The filter resistor is instead a 0.42/20 lvt PMOS that runs at the gate-source voltage of a 20/1 diode stacked under the tail's replica diode. At tt it measures 203 MOhm, and with the 5.5 pF accumulation capacitor the corner is 144 Hz.
-
-## Baseline moves with leakage
-
-At zero leakage Ma carries four times Mb's current, so csa_out sits 0.10 V above vref_krum (0.551 V at tt). With 50 nA it sits at 0.431 V.
 
 ## Supply ripple through the tail
 
