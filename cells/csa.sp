@@ -3,17 +3,21 @@
 .subckt olecs_csa vdd vss in out vref_csa ibias
 
 * bias reference, 20 uA
-XMref ibias ibias vss vss sky130_fd_pr__nfet_01v8 w=10 l=6 ad=2.9 as=2.9 pd=20.58 ps=20.58
-XMrefp pdiode ibias vss vss sky130_fd_pr__nfet_01v8 w=10 l=6 ad=2.9 as=2.9 pd=20.58 ps=20.58
+* lvt to match the fold sinks, which share this gate
+XMref ibias ibias vss vss sky130_fd_pr__nfet_01v8_lvt w=10 l=6 ad=2.9 as=2.9 pd=20.58 ps=20.58
+XMrefp pdiode ibias vss vss sky130_fd_pr__nfet_01v8_lvt w=10 l=6 ad=2.9 as=2.9 pd=20.58 ps=20.58
 XMpdiode pdiode pdiode vdd vdd sky130_fd_pr__pfet_01v8_lvt w=48 l=2 ad=13.92 as=13.92 pd=96.58 ps=96.58
 
 * PMOS gate filter, about 1 MOhm and 20 pF to vdd
 * Every source gated by pbias sits on vdd, and the filter holds their gate-source voltage
-* free of supply ripple. It settles in about 0.1 ms after power-up.
-XRpb1 pdiode pb1 vss sky130_fd_pr__res_high_po_0p35 l=250
-XRpb2 pb1 pb2 vss sky130_fd_pr__res_high_po_0p35 l=250
-XRpb3 pb2 pb3 vss sky130_fd_pr__res_high_po_0p35 l=250
-XRpb4 pb3 pbias vss sky130_fd_pr__res_high_po_0p35 l=250
+* free of supply ripple. It settles in about 0.1 ms after power-up. The resistor bodies
+* sit on vdd (n-well under the poly), because their capacitance to vss pulled pbias about
+* 1 mV/V off vdd and put common-mode ripple into the tail. The same holds for the pcasc and
+* tcasc filters.
+XRpb1 pdiode pb1 vdd sky130_fd_pr__res_high_po_0p35 l=250
+XRpb2 pb1 pb2 vdd sky130_fd_pr__res_high_po_0p35 l=250
+XRpb3 pb2 pb3 vdd sky130_fd_pr__res_high_po_0p35 l=250
+XRpb4 pb3 pbias vdd sky130_fd_pr__res_high_po_0p35 l=250
 XCpb1 vdd pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=40 l=20 ad=11.6 as=11.6 pd=80.58 ps=80.58
 XCpb2 vdd pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=40 l=20 ad=11.6 as=11.6 pd=80.58 ps=80.58
 
@@ -29,19 +33,19 @@ XCnc vss ncasc vss vss sky130_fd_pr__nfet_01v8 w=40 l=20 ad=11.6 as=11.6 pd=80.5
 * PMOS cascode gate, filtered to vdd
 XMcpsink pcdiode fbias vss vss sky130_fd_pr__nfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
 XMcpdiode pcdiode pcdiode vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XRpc1 pcdiode pc1 vss sky130_fd_pr__res_high_po_0p35 l=250
-XRpc2 pc1 pc2 vss sky130_fd_pr__res_high_po_0p35 l=250
-XRpc3 pc2 pc3 vss sky130_fd_pr__res_high_po_0p35 l=250
-XRpc4 pc3 pcasc vss sky130_fd_pr__res_high_po_0p35 l=250
+XRpc1 pcdiode pc1 vdd sky130_fd_pr__res_high_po_0p35 l=250
+XRpc2 pc1 pc2 vdd sky130_fd_pr__res_high_po_0p35 l=250
+XRpc3 pc2 pc3 vdd sky130_fd_pr__res_high_po_0p35 l=250
+XRpc4 pc3 pcasc vdd sky130_fd_pr__res_high_po_0p35 l=250
 XCpc vdd pcasc vdd vdd sky130_fd_pr__pfet_01v8_lvt w=40 l=20 ad=11.6 as=11.6 pd=80.58 ps=80.58
 
 * tail cascode gate
 XMtcsrc tcdiode tcdiode vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMtcsink tcdiode ibias vss vss sky130_fd_pr__nfet_01v8 w=2.5 l=6 ad=0.73 as=0.73 pd=5.58 ps=5.58
-XRtc1 tcdiode tc1 vss sky130_fd_pr__res_high_po_0p35 l=250
-XRtc2 tc1 tc2 vss sky130_fd_pr__res_high_po_0p35 l=250
-XRtc3 tc2 tc3 vss sky130_fd_pr__res_high_po_0p35 l=250
-XRtc4 tc3 tcasc vss sky130_fd_pr__res_high_po_0p35 l=250
+XMtcsink tcdiode ibias vss vss sky130_fd_pr__nfet_01v8_lvt w=2.5 l=6 ad=0.73 as=0.73 pd=5.58 ps=5.58
+XRtc1 tcdiode tc1 vdd sky130_fd_pr__res_high_po_0p35 l=250
+XRtc2 tc1 tc2 vdd sky130_fd_pr__res_high_po_0p35 l=250
+XRtc3 tc2 tc3 vdd sky130_fd_pr__res_high_po_0p35 l=250
+XRtc4 tc3 tcasc vdd sky130_fd_pr__res_high_po_0p35 l=250
 XCtc vdd tcasc vdd vdd sky130_fd_pr__pfet_01v8_lvt w=40 l=20 ad=11.6 as=11.6 pd=80.58 ps=80.58
 
 * tail, 30:1 from the reference in two halves
@@ -52,22 +56,24 @@ XMtail2 tail_top pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=720 l=2 ad=208.8 as
 XMtcasc tail tcasc tail_top vdd sky130_fd_pr__pfet_01v8_lvt w=960 l=1 ad=278.4 as=278.4 pd=1920.58 ps=1920.58
 
 * input pair, n-well on the common source
-* 400 um wide for series noise against 20 pF. L is 0.8 rather than 0.5 because the input
-* device's output resistance sets the fold node and, with it, the open-loop gain.
-XMin fold_out in tail tail sky130_fd_pr__pfet_01v8_lvt w=400 l=0.8 ad=116 as=116 pd=800.58 ps=800.58
-XMref_in fold_ref vref_csa tail tail sky130_fd_pr__pfet_01v8_lvt w=400 l=0.8 ad=116 as=116 pd=800.58 ps=800.58
+* 1000 um wide, about 2.3 pF of gate at tt against 20 pF of detector. The extra gm divides the
+* fold sinks' noise as well as the pair's own. At L = 0.5 the margin with 20 pF fell to
+* about 40 deg, so L stays at 0.8.
+XMin fold_out in tail tail sky130_fd_pr__pfet_01v8_lvt w=1000 l=0.8 ad=290 as=290 pd=2000.58 ps=2000.58
+XMref_in fold_ref vref_csa tail tail sky130_fd_pr__pfet_01v8_lvt w=1000 l=0.8 ad=290 as=290 pd=2000.58 ps=2000.58
 
 * fold sinks, 360 uA each (18:1)
-* L = 6 because their flicker noise falls as 1/L^2 at fixed current. W is held low so that
-* their transconductance, and with it their thermal noise, stays small.
-XMsink_out fold_out ibias vss vss sky130_fd_pr__nfet_01v8 w=180 l=6 ad=52.2 as=52.2 pd=360.58 ps=360.58
-XMsink_ref fold_ref ibias vss vss sky130_fd_pr__nfet_01v8 w=180 l=6 ad=52.2 as=52.2 pd=360.58 ps=360.58
+* lvt because its flicker noise is about a quarter of nfet_01v8's at this size and current.
+* W is held low so that their transconductance, and with it their thermal noise, stays small.
+XMsink_out fold_out ibias vss vss sky130_fd_pr__nfet_01v8_lvt w=180 l=6 ad=52.2 as=52.2 pd=360.58 ps=360.58
+XMsink_ref fold_ref ibias vss vss sky130_fd_pr__nfet_01v8_lvt w=180 l=6 ad=52.2 as=52.2 pd=360.58 ps=360.58
 
 * ripple trim
 * The mirror node follows vdd while the high node stays put, so the capacitance of each to
 * the other rail pushes a ripple current into the high node. This MIM draws about the same
-* current from the reference branch, which cancels it through the mirror.
-XCtrim fold_ref vdd sky130_fd_pr__cap_mim_m3_1 w=10 l=10
+* current from the reference branch, which cancels it through the mirror. Its value is
+* trimmed against the whole channel's rejection at the corners, not computed.
+XCtrim fold_ref vdd sky130_fd_pr__cap_mim_m3_1 w=15 l=15
 
 * regulated NMOS cascodes
 * Each fold node holds the gate of its own boost device, so the fold nodes sit one lvt Vgs
@@ -91,7 +97,11 @@ XMload_out load_out mirror vdd vdd sky130_fd_pr__pfet_01v8_lvt w=80 l=2 ad=23.2 
 XMload_ref load_ref mirror vdd vdd sky130_fd_pr__pfet_01v8_lvt w=80 l=2 ad=23.2 as=23.2 pd=160.58 ps=160.58
 
 * compensation at the high-impedance node, 3.3 pF for the loop without a detector
-XCcomp high vss sky130_fd_pr__cap_mim_m3_1 w=40 l=40
+* four units, because the kit's MIM generator stops at 30 um a side
+XCcomp1 high vss sky130_fd_pr__cap_mim_m3_1 w=19.93 l=19.93
+XCcomp2 high vss sky130_fd_pr__cap_mim_m3_1 w=19.93 l=19.93
+XCcomp3 high vss sky130_fd_pr__cap_mim_m3_1 w=19.93 l=19.93
+XCcomp4 high vss sky130_fd_pr__cap_mim_m3_1 w=19.93 l=19.93
 
 * native source follower, 20 uA
 * small W/L, so that about 0.4 V of Vgs keeps the high node clear of the NMOS cascode

@@ -1,6 +1,6 @@
 # Charge amplifier notes
 
-The charge amplifier is a folded cascode with a pfet_01v8_lvt input pair, NMOS fold sinks at 360 uA, regulated NMOS cascodes, a cascoded lvt PMOS mirror at 60 uA per branch and a native follower that drives csa_out. These notes record what went wrong on the way to the first cut and where it still falls short of the plan in "OLECS channel architecture".
+The charge amplifier is a folded cascode with a 1000/0.8 pfet_01v8_lvt input pair, nfet_01v8_lvt fold sinks at 360 uA, regulated NMOS cascodes, a cascoded lvt PMOS mirror at 60 uA per branch and a native follower that drives csa_out. These notes record what went wrong on the way to the first cut and where it still falls short of the plan in "OLECS channel architecture".
 
 ## Standard PMOS left no room at the slow corner
 
@@ -22,7 +22,27 @@ The closed-loop transimpedance gives 214 fF of effective feedback capacitance (C
 
 The first cut gave an ENC of 1516 e at tt. The 90/2 fold sinks made 3.2 mV of the 5.4 mV rms at shout, mostly flicker, and the 20 uA reference diodes added about 0.7 mV each. The sinks are now 180/6 and the references 10/6. Their flicker falls as 1/L^2 at fixed current, and the narrower sink also lowers its transconductance and thermal noise. The pbias filter (below) keeps the reference noise off the tail. ENC is now 989 e at tt, 875 e at ss_cold and 1145 e at ff_hot. The sinks' thermal noise and the input pair are now the largest CSA terms, and ff_hot still misses the specification's 1000 e.
 
-With the regulated cascodes, ff_hot improved to 1109 e, but it still misses, and so does ss_hot (1037 e). At ff_hot the fold sinks are the largest terms (about 2.0 mV at shout each, mostly thermal), ahead of the input pair (1.6 and 1.5 mV). The sinks run at a Vdsat of 0.32 V there and sit only 51 mV from triode under the 0.37 V fold node. The boost devices add about 0.63 mV each, because their noise moves the fold node against the conductance of the input device and the near-triode sink. To reach 1000 e the sinks' noise power at ff_hot must roughly halve. Raising the fold node at ff_hot without raising it at ss_cold (where the reference cascode keeps only 96 mV) would help both terms. A lower-Vdsat sink would do the same but costs transconductance, which is what the present sizing avoids.
+With the regulated cascodes, ff_hot improved to 1109 e but still missed, and so did ss_hot (1037 e). At ff_hot the fold sinks were the largest terms (about 2.0 mV rms at shout each, mostly thermal), ahead of the input pair (1.6 and 1.5 mV) and the boost devices (0.63 mV each). The boost devices count because their noise moves the fold node against the conductance of the input device and the sink.
+
+### Wider input pair and lvt sinks
+
+The sinks sat only 51 mV from triode at ff_hot, so we first suspected the fold node. A single 180/6 sink in a testbench at 360 uA (ff, 85 C) shows otherwise. Its current noise at 1 MHz stays between 8.8 and 10 pA/rtHz for drain voltages from 0.30 to 0.80 V, so a higher fold node would not have helped. In the PDK's model its white noise is about 2.1 times 4kT gm, and flicker gave 271 of each sink's 512 e at ff_hot (in quadrature).
+
+Two changes did help. First, every current noise at the fold nodes (sinks, boost devices, loads) reaches csa_in divided by the pair's gm, and the 400/0.8 pair gave only 2.9 mS at ff_hot. At 1000/0.8 it gives 3.7 mS at ff_hot and 4.1 mS at tt, while its gate capacitance at tt grows only from 1.2 to 2.3 pF against about 22 pF at csa_in, and its own flicker falls with its area. An L of 0.5 gave no lower ENC at ff_hot and took the margin with 20 pF down to 37 to 40 deg, so L stays at 0.8. Second, nfet_01v8_lvt has about a quarter of the flicker noise power of nfet_01v8 at the same size and current, and a little less white noise. The sinks are now lvt at the same 180/6. The 20 uA reference diode and the two other devices on ibias (XMrefp and XMtcsink) moved to lvt with them, to keep the mirror ratios.
+
+ENC (e) with the sinks in lvt, against the width of each input device. The first column is a rerun of the design before these changes, which comes out a few electrons above the table under supply rejection.
+
+| Corner | Before (400, nfet_01v8 sinks) | 400 | 600 | 800 | 1000 |
+|---|---|---|---|---|---|
+| tt | 994 | 891 | 841 | 815 | 799 |
+| ss_hot | 1046 | 959 | 911 | 886 | 871 |
+| ss_cold | 882 | 779 | 739 | 719 | 707 |
+| ff_hot | 1118 | 1017 | 956 | 924 | 905 |
+| ff_cold | 923 | 804 | 752 | 725 | 708 |
+
+With the 1000 um pair the output noise at ff_hot is 3.50 mV rms at 3.86 uV per electron. The largest terms are now the input pair (361 and 322 e), the sinks (329 e each), Ma1 and the slow sink of the Krummenacher network (249 and 228 e), the detector's shot noise (193 e) and the boost devices (158 and 144 e). At ss_hot the Krummenacher network (559 e) is almost as large as the whole CSA (604 e).
+
+The charge gain at tt is unchanged (20.31 to 20.61 mV/fC from 1 to 20 fC). The csa_out step for 5 fC rose from 4.40 to 4.47 mV/fC and tau_f at tt fell from 3.16 to 3.10 us (2.48 to 2.44 us with 50 nA), both because the faster rise loses less charge to the Krummenacher network. The peaking time at tt moved from 0.98 to 0.96 us.
 
 ## Supply rejection
 
@@ -59,7 +79,21 @@ The whole channel now gives the following (five corners, detector attached):
 | ff_hot | 30.8 | 44.6 | 1109 | 51.6 / 79.0 |
 | ff_cold | 31.9 | 45.5 | 923 | 53.3 / 80.5 |
 
-The rejection at shout now clears the specification's 30 dB at every corner, with little margin at ff_hot. At csa_out what remains is mostly outside the CSA (the Krummenacher tail and the bias pins). Inside the CSA the next steps would be to take pbias and the other vdd-referenced filters off the substrate (resistor body on vdd) together with a larger pbias capacitor, and to retune the ripple trim MIM, which was sized against the old balance. These interact, and the resistor change alone made tt worse by removing a path that was cancelling another one.
+The rejection at shout then cleared the specification's 30 dB at every corner, with little margin at ff_hot. In the 16 mismatch samples at tt it ranged from 29.4 to 37.7 dB.
+
+### Wider input pair
+
+The wider pair for noise reopened the tail path, because the common-source ripple reaches csa_in through a larger gate capacitance. With 800 um devices alone, psrr_db fell to 26.9 dB at ff_hot and 28.3 dB at tt. Two changes restored it. The bodies of the pbias, pcasc and tcasc filter resistors now sit on vdd, which brings pbias from 1.1 to 0.4 mV/V off vdd at ff_hot and the ripple on the common source from 1.2 to 0.6 mV/V. The ripple trim MIM was then retuned over all five corners, because the residual at shout is a sum of paths of different phase and none of them dominates. We tried 14.1, 15, 16 and 17 um a side with the 1000 um pair. 15 x 15 um balances ff_hot against ss_hot, while a larger MIM helps the cold corners and costs ss_hot.
+
+| Corner | psrr_db | csa_out_psrr_db | enc_e | csa_pm_deg, 20 pF / none |
+|---|---|---|---|---|
+| tt | 36.9 | 50.9 | 799 | 60.4 / 80.8 |
+| ss_hot | 34.9 | 51.7 | 871 | 59.7 / 81.5 |
+| ss_cold | 35.8 | 53.9 | 707 | 57.0 / 82.8 |
+| ff_hot | 34.3 | 47.5 | 905 | 59.3 / 78.9 |
+| ff_cold | 34.8 | 48.1 | 708 | 59.5 / 80.6 |
+
+The 16 mismatch samples at tt now give 35.1 to 59.8 dB. The phase margin with 20 pF rose by about 6 deg, although its crossover at tt moved up from 1.05 to 1.26 MHz. We have not traced why.
 
 ## Headroom
 
@@ -67,6 +101,8 @@ The cascodes take room from the slow corner. At ss_cold the tail keeps 0.14 V of
 
 The regulated cascodes set the fold nodes from the boost device's Vgs, which moves the tightest margins. At ss_cold the reference cascode keeps 96 mV (mirror node 0.70 V over a 0.50 V fold node), the boost load 137 mV, the fold sinks 0.28 V and the PMOS loads still only 21 mV. At ff_hot the fold sinks keep 51 mV, the input device 0.22 V, and the reference PMOS cascode is still 34 mV inside triode.
 
+The wider pair needs less Vsg, so the common source sits lower (1.07 V at ss_cold, 0.69 V at ff_hot), and the lvt sinks need less Vdsat. At ss_cold the tail cascode now keeps 0.15 V, the reference cascode 0.10 V and the PMOS loads 27 mV. At ff_hot the fold sinks keep 68 mV and the input device 0.19 V, and the reference PMOS cascode is 41 mV inside triode.
+
 ## Supply current
 
-The channel draws 1.77 mW at tt (1.80 mW before the second pass, 1.75 mW before the cascode boost) and at most 1.94 mW at ff_cold. The tail runs at 589 uA and the fold sinks at 359 uA.
+The channel draws 1.77 mW at tt (1.80 mW before the second pass, 1.75 mW before the cascode boost) and at most 1.95 mW at ff_hot. The tail runs at 589 uA and the fold sinks at 359 uA.

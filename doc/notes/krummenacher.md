@@ -51,6 +51,12 @@ At zero leakage Ma carries four times Mb's current, so csa_out sits 0.10 V above
 
 The fingers run in moderate inversion, so the pair's transconductance is lower than the weak-inversion estimate. Measured as in the table above, tau_f at tt is 3.3 us at 0 nA and 2.6 us at 50 nA (1.8 us and 1.2 us in the plan). The measure includes the rise of the step. The change with leakage is smaller than planned, which helps the leakage gain row.
 
+## Noise
+
+The network adds parallel noise at csa_in. At 5 nA of leakage Ma1 carries about 23 nA into csa_in and the slow sink about 28 nA out of it, so the network's share of the ENC is 478 e at tt, 477 e at ff_hot and 559 e at ss_hot, well above the detector's own shot noise (190 to 240 e). At ff_hot the largest terms are Ma1 (249 e), the sink XMm (228 e), its eight resistor segments (104 e each, 294 e together) and the tail (120 e). With the CSA's wider input pair this is now the largest block at ss_hot.
+
+The degeneration cannot simply be made longer. At ff_hot with 50 nA the sink carries about 64 nA, so doubling the 2.2 MOhm there would lift its source by another 0.14 V against only 0.21 V of Vds, and the slow node by the same amount against Mb's 0.16 V of margin. The currents themselves follow from N = 4 and the 100 nA tail, because Ma1 carries a quarter of what Mb leaves over. A smaller Ma1 current at the same tau_f would need more fingers on vss and wider fingers in weak inversion, which would also change how tau_f moves with leakage. That has not been tried.
+
 ## Tail gate filter
 
 A plain pseudo-resistor has no defined value and would leave the tail unsettled for tens of milliseconds after power-up. The filter resistor is instead a 0.42/20 lvt PMOS that runs at the gate-source voltage of a 20/1 diode stacked under the tail's replica diode. At tt it measures 203 MOhm, and with the 5.5 pF accumulation capacitor the corner is 144 Hz.
