@@ -17,7 +17,7 @@ set num_threads=1
 foreach q 1 2 5 10 20
   alterparam charge_fc=$q
   reset
-  tran 5n 8u 0 20n
+  tran 5n 8u 0 5n
   meas tran base avg v(shout) from=1u to=1.9u
   meas tran top max v(shout) from=2u to=6u
   meas tran top_time max_at v(shout) from=2u to=6u

@@ -1,6 +1,8 @@
 # Shaper: problems met and open points
 
-The shaper is an inverting CR-RC^2 around one two-stage Miller op-amp. The input arm is C1 (12.7 pF) in series with R1a (35.8 kOhm), a T shunt of 8.9 pF and R1b (40.9 kOhm) into the summing node. The feedback is R2 (957 kOhm) in parallel with C2 (0.58 pF). The time constants are 0.14, 0.56 and 1.20 us. The figures below are schematic simulations of the whole channel with the CSA core as committed, 20 pF of detector and 5 nA of leakage.
+The shaper is an inverting CR-RC^2 around one two-stage Miller op-amp. The input arm is C1 (12.7 pF) in series with R1a (38 kOhm), a T shunt of 8.9 pF and R1b (44 kOhm) into the summing node. The feedback is R2 (1.0 MOhm) in parallel with C2 (0.59 pF). The figures below are schematic simulations of the whole channel, 20 pF of detector and 5 nA of leakage, with the core as it stood at each step.
+
+After the CSA's input pair was widened for noise, its step rose by about 2% and the channel peaked at 0.96 us with 20.5 mV/fC. R1a and R1b were lengthened by 6.6%, R2 by 4.8% and C2 raised by 1.7%, which scales the three time constants by 6.6% and gives 20.0 mV/fC and 1.00 us at tt in the gain bench.
 
 | Figure | tt |
 |---|---|
