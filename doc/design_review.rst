@@ -40,8 +40,8 @@ Findings on the plan
      - Each path is budgeted at -39 dB at shout, bench currents enter NMOS diodes, the
        Krummenacher tail gate is filtered to vdd, the pair n-wells sit on their common sources.
      - The psrr bench (detector attached, vdet filtered) at every corner, with the csa_out
-       share printed beside it. Separate block benches for the CSA, the tail current and the
-       op-amp are not written yet.
+       share printed beside it, and over 16 mismatch samples. Separate block benches for the
+       CSA, the Krummenacher tail current and the op-amp are not written yet (pending).
    * - R4
      - With the peak set to 1 us at tt, the kit's Cf spread (180 to 234 fF) and the peaking-time
        spread take ss_cold down to about 14 mV/fC.
@@ -55,7 +55,9 @@ Findings on the plan
        to tau_f.
      - Moderate
      - nfet_01v8_lvt mirror sized for a long Ck/g_m.
-     - The leakage row at ss_hot and ff_hot; the channel bench runs 20 fC at 50 nA.
+     - The leakage row at ss_hot and ff_hot; the channel bench runs 20 fC at 50 nA. The first
+       cut's stacked diode still failed at ff_hot (65% gain change); the degenerated diode
+       that replaced it keeps the change under 3.1% at every corner.
    * - R6
      - A 0.8 V injection step is 49 fC at ss, clips the shaper and pushes the cascode node out
        of range on the falling edge.
@@ -108,10 +110,10 @@ Findings of a second reading
      - After 20 fC the slow mirror keeps sinking too much as csa_out regains its baseline, and
        the overshoot comes through the shaper as a third lobe above vth, a second hit.
      - Serious
-     - The slow mirror is a stack of long lvt diodes with 25 pF of Ck, so Ck/g_m is about 41
-       tau_f with no leakage and 28 tau_f with 50 nA. The highest point of shout after the
-       opposite lobe of a 20 fC pulse is now 3 to 6 mV above the baseline, against a 50 mV
-       threshold.
+     - The slow mirror is a source-degenerated lvt diode with 26 pF of Ck, so Ck/g_m is 36 to
+       40 tau_f at tt over 0 to 50 nA (27 to 30 at ff_hot). The highest point of shout after
+       the opposite lobe of a 20 fC pulse is 2.3 to 3.6 mV above the baseline at every corner
+       (signoff run of commit 7a28572), against a 50 mV threshold.
      - Own rows hit_20fc_no_leakage and hit_20fc_full_leakage on the channel bench, at every
        corner, which also prints that late lobe (late_lobe_mv_0na, late_lobe_mv_50na).
    * - S2
@@ -126,7 +128,8 @@ Findings of a second reading
      - The CSA tail carries all vdd ripple; a 1% imbalance between the pair halves turns it
        into csa_out ripple that matched runs never show.
      - Moderate
-     - The CSA tail is cascoded and its gate is filtered to vdd, so its ripple current is small
-       before any imbalance acts on it. The row still misses with the nominal rejection (see
-       supply_rejection), and the 16 samples spread it by only about 1.5 dB.
+     - The CSA tail is cascoded and its gate is filtered to vdd, and both NMOS cascodes are
+       regulated, so little tail ripple is left for an imbalance to convert. An earlier version
+       with 32 dB nominal gave 29.4 dB in one of 16 samples; the present one gives 34.9 to
+       50.0 dB over the samples (signoff run of commit 7a28572).
      - Own row supply_rejection_mismatch: the psrr bench over 16 fixed-seed mismatch samples.

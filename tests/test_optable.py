@@ -64,4 +64,4 @@ def test_roles_keep_switches_and_capacitors_out_of_the_judged_set():
     assert optable.role("m.xdut.xcore.xcsa.xmin.msky130_fd_pr__pfet_01v8_lvt") == "analog"
     assert optable.role("m.xdut.xcore.xkrum.xck1.msky130_fd_pr__nfet_01v8_lvt") == "capacitor"
     assert optable.role("m.xdut.xcore.xinject.xmhin.msky130_fd_pr__nfet_01v8") == "switch"
-    assert optable.role("m.xdut.xcomparator.xmin.msky130_fd_pr__nfet_01v8") == "logic"
+    assert optable.role("m.xdut.xcomparator.xmin.msky130_fd_pr__nfet_01v8") == "latch or logic"

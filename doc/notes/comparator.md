@@ -2,6 +2,8 @@
 
 The comparator (olecs_comparator) is a PMOS-lvt pair on a 7.5 uA tail with an NMOS load of two diodes and two cross-coupled devices, a mirror output stage and one inverter. The output rises when in passes vth by half the hysteresis and falls when in drops the same amount below it. The trip happens where the pair's current ratio equals the cross-to-diode ratio (2.3:2), so the width is set by the pair's inversion level and hardly moves with process or supply. The bench current (5 uA into ibias) lands on two unit NMOS diodes, and every bias mirror repeats one unit device.
 
+Figures in this note come from ngspice runs of the schematic made while each change was designed (block testbenches with the kit's models, or `signoff sim` of the project's benches), so they describe the design as it stood at that step. The README gives the figures of the current design and the run that made them.
+
 ## Figures at tt
 
 | Figure | Value | Testbench |

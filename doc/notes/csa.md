@@ -2,6 +2,8 @@
 
 The charge amplifier is a folded cascode with a 1000/0.8 pfet_01v8_lvt input pair, nfet_01v8_lvt fold sinks at 360 uA, regulated NMOS cascodes, a cascoded lvt PMOS mirror at 60 uA per branch and a native follower that drives csa_out. These notes record what went wrong on the way to the first cut and where it still falls short of the plan in "OLECS channel architecture".
 
+Figures in this note come from ngspice runs of the schematic made while each change was designed (block testbenches with the kit's models, or `signoff sim` of the project's benches), so they describe the design as it stood at that step. The README gives the figures of the current design and the run that made them.
+
 ## Standard PMOS left no room at the slow corner
 
 We first used pfet_01v8 for the tail, the mirror load and the bias diodes. At L = 2 um its threshold is about 1.05 V at tt, so the mirror node sat at 0.52 V and the reference-side NMOS cascode had 57 mV of margin. At ss_cold the threshold rises further, and the cascode would have been crushed. Every PMOS in the amplifier is now pfet_01v8_lvt. The mirror node moved to 1.10 V at tt and 0.70 V at ss_cold.

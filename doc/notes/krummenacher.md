@@ -2,6 +2,8 @@
 
 The network is a pfet_01v8_lvt pair with a 100 nA tail. Ma is four equal fingers with one drain on csa_in and three on vss. Mb's current feeds a source-degenerated nfet_01v8_lvt diode with Ck on its gate, and a matching degenerated device sinks that current from csa_in. These notes record what went wrong on the way and where the network still falls short of the plan in "OLECS channel architecture".
 
+Figures in this note come from ngspice runs of the schematic made while each change was designed (block testbenches with the kit's models, or `signoff sim` of the project's benches), so they describe the design as it stood at that step. The README gives the figures of the current design and the run that made them.
+
 ## Slow mirror
 
 The diode and the sink are each an 8/4 nfet_01v8_lvt in weak inversion over 2.58 MOhm of res_high_po_0p35, eight 323 um segments in series. The resistor sets the transconductance, so the diode gives 0.22 to 0.27 uS at tt over the whole leakage range with its gate at only 0.38 to 0.54 V. The first trial used one 350 um res_xhigh_po segment of the same value, which is about an eighth of the length, but that resistor loses its temperature coefficient in ngspice and can give a false operating point, so the kit's res_high_po is used instead.

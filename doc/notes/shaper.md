@@ -2,25 +2,21 @@
 
 The shaper is an inverting CR-RC^2 around one two-stage Miller op-amp. The input arm is C1 (12.7 pF) in series with R1a (38 kOhm), a T shunt of 8.9 pF and R1b (44 kOhm) into the summing node. The feedback is R2 (1.0 MOhm) in parallel with C2 (0.59 pF). The figures below are schematic simulations of the whole channel, 20 pF of detector and 5 nA of leakage, with the core as it stood at each step.
 
+Figures in this note come from ngspice runs of the schematic made while each change was designed (block testbenches with the kit's models, or `signoff sim` of the project's benches), so they describe the design as it stood at that step. The README gives the figures of the current design and the run that made them.
+
 After the CSA's input pair was widened for noise, its step rose by about 2% and the channel peaked at 0.96 us with 20.5 mV/fC. R1a and R1b were lengthened by 6.6%, R2 by 4.8% and C2 raised by 1.7%, which scales the three time constants by 6.6% and gives 20.0 mV/fC and 1.00 us at tt in the gain bench.
 
-| Figure | tt |
-|---|---|
-| Gain at 5 fC | 20.01 mV/fC |
-| Peaking time at 5 fC, from the charge | 0.997 us |
-| Gain at 1 and 20 fC | 20.12, 19.79 mV/fC |
-| Opposite lobe, 5 fC | -32% of the peak, 4.6 us after the charge |
-| Shaper loop crossover and phase margin | 35.6 MHz, 66.8 deg |
-| Gain from vref_sh to shout, 100 kHz | 10.8 |
-| Shaper share of the ENC | 128 e (0.41 mV rms at shout) |
+The gain bench of the whole channel (signoff run of commit 7a28572) gives:
 
 | Corner | Gain, 1 to 20 fC (mV/fC) | Peaking time at 5 fC (us) | Shaper phase margin (deg) |
 |---|---|---|---|
-| tt | 19.79 to 20.12 | 1.00 | 66.8 |
-| ss_hot | 17.15 to 17.32 | 1.24 | 68.8 |
-| ss_cold | 16.68 to 17.06 | 1.09 | 66.6 |
-| ff_hot | 20.62 to 21.26 | 0.96 | 62.9 |
-| ff_cold | 22.53 to 22.90 | 0.78 | 62.9 |
+| tt | 19.78 to 20.10 (20.01 at 5 fC) | 1.00 | 66.1 |
+| ss_hot | 17.32 to 17.54 | 1.25 | 68.1 |
+| ss_cold | 16.53 to 16.91 | 1.11 | 66.0 |
+| ff_hot | 23.40 to 23.67 | 0.88 | 62.1 |
+| ff_cold | 22.51 to 22.90 | 0.77 | 62.2 |
+
+Earlier tuning runs against the first CSA gave an opposite lobe of -32% of the peak 4.6 us after the charge, a loop crossover of 35.6 MHz, a gain of 10.8 from vref_sh to shout at 100 kHz and a shaper share of the ENC of 128 e (0.41 mV rms at shout).
 
 ## Retune with the real CSA
 
