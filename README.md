@@ -24,6 +24,37 @@ voltages and the threshold come from the MCU side.
 ## Results
 
 <!-- results -->
+Figures from signoff run of commit e9f3231. Every figure comes from the schematic with estimated wire loads; none is from an extracted layout yet.
+
+| Row | Limit | At tt | Worst | Where | Status |
+|---|---|---|---|---|---|
+| One hit for 5 fC through the diode model with 5 nA leakage, typical (hit_typical) | exactly 1 | 1 | 1 | tt | met on the schematic |
+| One hit for 5 fC through the diode model with 5 nA leakage, every corner (hit_corners) | exactly 1 | 1 | 1 | tt | met on the schematic |
+| One hit for 5 fC, fixed-seed mismatch samples at typical (hit_mismatch) | exactly 1 | 1 | 1 | tt sample 1 | met on the schematic |
+| Hits counted by the sequencer for four strobes at 20 fC (testmode_hits) | exactly 4 | not measured |  |  | not measured |
+| Charge gain for 1 to 20 fC (extracted core) (charge_gain) | 15 to 25 mV/fC | 19.78 to 20.1 | 23.672 mV/fC | ff_hot | met on the schematic |
+| ENC with 20 pF and 5 nA at 1 us peaking (.noise estimate, extracted core) (enc) | at most 1000 e- | 801.3 | 902.94 e- | ff_hot | met on the schematic |
+| Gain change from 0 to 50 nA of detector leakage (leakage_gain_change) | at most 15 % | 2.362 | 3.0457 % | ss_cold | met on the schematic |
+| VDD to shaper output rejection at 100 kHz (supply_rejection) | at least 30 dB | 40.05 | 33.769 dB | ff_cold | met on the schematic |
+| Gain through injection against gain through the diode model (injection_match) | -3 to 3 % | -0.04725 | -0.1715 % | ss_hot | met on the schematic |
+| Gain through injection against the diode model, fixed-seed mismatch samples at typical (injection_match_mismatch) | -3 to 3 % | -0.2155 to 0.2303 | 0.23033 % | tt sample 6 | met on the schematic |
+| Supply power, bench bias currents included (supply_power) | at most 2.2 mW | 1.767 | 1.7667 mW | tt | met on the schematic |
+| Model peak amplitude against the transistors for 5 fC (model_agreement) | -5 to 5 % | not measured |  |  | not measured |
+| ENC at most 600 electrons at typical (enc_stretch) | at most 600 e- | 801.3 | 801.34 e- | tt | missed on the schematic (stretch) |
+| VDD to shaper output rejection at 100 kHz, stretch (supply_rejection_stretch) | at least 40 dB | 40.05 | 33.769 dB | ff_cold | missed on the schematic (stretch) |
+| CSA loop phase margin, detector attached and detached (csa_phase_margin) | at least 45 deg | 60.04 to 81.12 | 56.785 deg | ss_cold | met on the schematic |
+| Shaper op-amp loop phase margin (shaper_phase_margin) | at least 45 deg | 66.12 | 62.086 deg | ff_hot | met on the schematic |
+| One hit for 5 fC after VDD ramps up from zero (startup_hit) | exactly 1 | 1 | 1 | tt | met on the schematic |
+| Self-checking sequencer bench failures (sequencer_bench) | exactly 0 | not measured |  |  | not measured |
+| Outputs unknown after reset (sequencer_reset) | exactly 0 | not measured |  |  | not measured |
+| Detailed-route violations of the sequencer (sequencer_route) | exactly 0 | not measured |  |  | not measured |
+| Worst setup slack at slow and fast corners (sequencer_setup_slack) | at least 0 ns | not measured |  |  | not measured |
+| Worst hold slack at slow and fast corners (sequencer_hold_slack) | at least 0 ns | not measured |  |  | not measured |
+| One hit for 20 fC through the diode model with no leakage (hit_20fc_no_leakage) | exactly 1 | 1 | 1 | tt | met on the schematic |
+| One hit for 20 fC through the diode model with 50 nA of leakage (hit_20fc_full_leakage) | exactly 1 | 1 | 1 | tt | met on the schematic |
+| VDD to shaper output rejection at 100 kHz, fixed-seed mismatch samples at typical (supply_rejection_mismatch) | at least 30 dB | 34.87 to 50.04 | 34.874 dB | tt sample 7 | met on the schematic |
+| Comparator hysteresis, at least four times the noise at shout (comparator_hysteresis) | at least 14.8 mV | 18.97 | 16.876 mV | ff_cold | met on the schematic |
+| Comparator delay at 10 mV of overdrive (comparator_delay) | at most 200 ns | 134.6 | 145.3 ns | ss_hot | met on the schematic |
 <!-- /results -->
 
 Not built yet, and listed in signoff/pending: the drawn and extracted core, the test-mode
