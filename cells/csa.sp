@@ -50,7 +50,7 @@ XCtc vdd tcasc vdd vdd sky130_fd_pr__pfet_01v8_lvt w=40 l=20 ad=11.6 as=11.6 pd=
 
 * tail, 30:1 from the reference in two halves
 * The tail is cascoded because ripple on the common source reaches csa_in through the
-* input device's 1.2 pF of gate capacitance and comes out amplified by Cin/Cf.
+* input device's gate capacitance and comes out amplified by Cin/Cf.
 XMtail1 tail_top pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=720 l=2 ad=208.8 as=208.8 pd=1440.58 ps=1440.58
 XMtail2 tail_top pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=720 l=2 ad=208.8 as=208.8 pd=1440.58 ps=1440.58
 XMtcasc tail tcasc tail_top vdd sky130_fd_pr__pfet_01v8_lvt w=960 l=1 ad=278.4 as=278.4 pd=1920.58 ps=1920.58
