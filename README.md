@@ -105,6 +105,6 @@ counts two such pulses at tt, the last at 0.75 ms), so hit is valid only after t
 | cells/ | the circuits, one block a file: csa.sp, krummenacher.sp, inject.sp and olecs_core.sp (the core that will be drawn), opamp.sp and shaper.sp, comparator.sp, and olecs.sp, the channel with its estimated wire loads |
 | benches/ | one ngspice deck for each figure group, with the detector, the bench references and the shared measures in benches/lib |
 | signoff/ | olecs.limits.toml (the locked rows), olecs.toml (cells, benches and the project's own rows) and pending |
-| scripts/ | the operating-point table |
+| scripts/ | the operating-point table (make optable) and the README's results table (make results) |
 | tests/ | known-answer tests for every measure that the project computes itself, with their inputs in tests/cases |
 | doc/ | the design review table, the operating points and a note for each design problem met (doc/notes) |
