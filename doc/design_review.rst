@@ -111,7 +111,7 @@ Findings of a second reading
        the overshoot comes through the shaper as a third lobe above vth, a second hit.
      - Serious
      - The slow mirror is a source-degenerated lvt diode with 26 pF of Ck, so Ck/g_m is 36 to
-       40 tau_f at tt over 0 to 50 nA (27 to 30 at ff_hot). The highest point of shout after
+       40 tau_f at tt over 0 to 50 nA (from the network's own design runs). The highest point of shout after
        the opposite lobe of a 20 fC pulse is 2.3 to 3.6 mV above the baseline at every corner
        (signoff run of commit 7a28572), against a 50 mV threshold.
      - Own rows hit_20fc_no_leakage and hit_20fc_full_leakage on the channel bench, at every

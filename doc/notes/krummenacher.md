@@ -6,7 +6,7 @@ Figures in this note come from ngspice runs of the schematic made while each cha
 
 ## Slow mirror
 
-The diode and the sink are each an 8/4 nfet_01v8_lvt in weak inversion over 2.58 MOhm of res_high_po_0p35, eight 323 um segments in series. The resistor sets the transconductance, so the diode gives 0.22 to 0.27 uS at tt over the whole leakage range with its gate at only 0.38 to 0.54 V. The first trial used one 350 um res_xhigh_po segment of the same value, which is about an eighth of the length, but that resistor loses its temperature coefficient in ngspice and can give a false operating point, so the kit's res_high_po is used instead.
+The diode and the sink are each an 8/4 nfet_01v8_lvt in weak inversion over 2.58 MOhm of res_high_po_0p35, eight 323 um segments in series. The resistor sets the transconductance, so the diode gives 0.22 to 0.27 uS at tt over the whole leakage range with its gate at only 0.38 to 0.54 V. The first trial used one 350 um res_xhigh_po segment of the same value, which is about an eighth of the length, but that resistor loses its temperature coefficient in ngspice and can give a false operating point, so the kit's res_high_po is used instead. The two have the same value at tt, so the tt figures below hold for both. The ff_hot and ss_cold figures in the tables below were taken with the res_xhigh_po trial, whose larger temperature coefficient gave 2.19 MOhm at ff_hot, and have not been repeated with res_high_po. The channel benches were rerun with it (signoff run of commit e9f3231).
 
 Ck is two 90/20 pfet_01v8 in accumulation, gate on the slow node and source, drain and well on vss, about 26 pF at tt. An NMOS inversion capacitor would lose up to 30% of its value over the 0.30 to 0.65 V where the slow node now sits.
 
@@ -43,7 +43,7 @@ The sink's Vdsat is 30 to 50 mV in weak inversion, so 0.17 V of Vds leaves it we
 
 ## Gain change that remains at ff_hot
 
-With the network saturated, the leakage gain change is 2.3% to 3.6% at four corners and 13.7% at ff_hot. The csa_out step itself is 14% smaller with 50 nA at ff_hot, while tau_f changes less than it does at tt. At csa_out of 0.44 V the CSA's high node sits at 0.74 V, which leaves its NMOS output cascode with 0.22 V of Vds, and the cascode's output conductance rises from 6.7 to 17 uS. The CSA's open-loop gain drops, and its charge gain with it. Raising vref_krum in a test deck, so that csa_out returns to 0.57 V with 50 nA, brings the change at ff_hot down to 1.8%. The remaining margin therefore has to come from the CSA's headroom at low csa_out.
+With the network saturated, the leakage gain change is 2.3% to 3.6% at four corners and 13.7% at ff_hot. The csa_out step itself is 14% smaller with 50 nA at ff_hot, while tau_f changes less than it does at tt. At csa_out of 0.44 V the CSA's high node sits at 0.74 V, which leaves its NMOS output cascode with 0.22 V of Vds, and the cascode's output conductance rises from 6.7 to 17 uS. The CSA's open-loop gain drops, and its charge gain with it. Raising vref_krum in a test deck, so that csa_out returns to 0.57 V with 50 nA, brings the change at ff_hot down to 1.8%. The remaining margin therefore has to come from the CSA's headroom at low csa_out. The regulated NMOS cascodes that the CSA later gained for supply rejection did that, and the gain change is now 1.6% at ff_hot and at most 3.0% at every corner (signoff run of commit e9f3231).
 
 ## Baseline moves with leakage
 
