@@ -7,6 +7,7 @@
 * through both sides of the break, which the CSA has (Cf and the Krummenacher
 * pair both sense csa_out).
 .control
+set num_threads=1
 let index = 0
 repeat $#loops
   let index = index + 1

@@ -4,5 +4,6 @@
 * the vector level, from its own samples. Mask a window by multiplying level
 * with a 0/1 vector of time, and only where level is low at the mask's edge.
 .control
+set num_threads=1
 define risingedges(level, threshold) mean(((level[1,length(level)-1] gt threshold) - (level[0,length(level)-2] gt threshold)) gt 0) * (length(level)-1)
 .endc
