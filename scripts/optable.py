@@ -3,7 +3,8 @@
 
 As signoff's command bench (no arguments) it writes a deck around $SIGNOFF_NETLIST,
 runs it, prints the worst saturation margin and writes operating_points.csv in
-$SIGNOFF_DIR. With --collect FOLDER it turns those files into an RST table.
+$SIGNOFF_DIR. With --collect FOLDER CORNERS RUN it turns those files into an RST
+document that names the run.
 """
 
 import csv
