@@ -1,35 +1,32 @@
 * Loop phase margins of the CSA (20 pF and no detector) and of the shaper op-amp
 
-* Each loop is rebuilt from the channel's own blocks with a break where the
-* driver meets its feedback: at the native follower's output for the CSA, at
-* the op-amp output for the shaper. Each copy has its own supply and bench
-* references, so the injections of one copy cannot reach another. The CSA
-* copies repeat olecs_core's four parts and its Cf.
+* The CSA loop is taken from the core's ports, so it holds for the drawn core as
+* well: a test current into in and the transimpedance to csa_out give the loop
+* gain. The shaper loop is broken at the op-amp output, driven by the real core.
+* Each copy has its own supply and bench references, so the injections of one
+* copy cannot reach another.
 
 .include ../cells/olecs.sp
 .include lib/detector.sp
 .include lib/bias.sp
 
-.param cf_width=10
+* isolated Cf-sized MIM, measured at this corner
+Vmim mim 0 dc 0 ac 1
+Xmim mim 0 sky130_fd_pr__cap_mim_m3_1 w=10 l=10
 
-* CSA loop with the detector (csa20) and without it (csa0)
+* CSA with the detector (csa20) and without it (csa0)
 Vsupply_csa20 supply_csa20 0 {vdd}
 Rsupply_csa20 supply_csa20 vdd_csa20 1
 Xbias_csa20 vdd_csa20 vref_csa_csa20 vref_krum_csa20 vref_sh_csa20 vth_csa20 vinj_lo_csa20 vinj_hi_csa20
 + ibias_csa_csa20 ibias_krum_csa20 ibias_sh_csa20 ibias_cmp_csa20 olecs_bench_bias
 Vdet_csa20 vdet_csa20 0 5
 Xdetector_csa20 in_csa20 vdet_csa20 olecs_detector ileak=5n cdet=20p
-Xcsa_csa20 vdd_csa20 0 in_csa20 amp_csa20 vref_csa_csa20 ibias_csa_csa20 olecs_csa
-Vbreak_csa20 fb_csa20 amp_csa20 dc 0 ac 0
-Ibreak_csa20 0 fb_csa20 dc 0 ac 0
-Xkrummenacher_csa20 vdd_csa20 0 in_csa20 fb_csa20 vref_krum_csa20 ibias_krum_csa20 olecs_krummenacher
-Xinject_csa20 vdd_csa20 0 in_csa20 strobe_csa20 vinj_lo_csa20 vinj_hi_csa20 olecs_inject
+Itest_csa20 0 in_csa20 dc 0 ac 0
+Xcore_csa20 vdd_csa20 0 in_csa20 out_csa20 vref_csa_csa20 vref_krum_csa20 ibias_csa_csa20 ibias_krum_csa20
++ strobe_csa20 vinj_lo_csa20 vinj_hi_csa20 olecs_core
 Rstrobe_csa20 strobe_csa20 0 100
-XCf_csa20 in_csa20 fb_csa20 sky130_fd_pr__cap_mim_m3_1 w={cf_width} l={cf_width}
-Xshaper_csa20 vdd_csa20 0 fb_csa20 shout_csa20 vref_sh_csa20 ibias_sh_csa20 olecs_shaper
+Xshaper_csa20 vdd_csa20 0 out_csa20 shout_csa20 vref_sh_csa20 ibias_sh_csa20 olecs_shaper
 Xcomparator_csa20 vdd_csa20 0 shout_csa20 vth_csa20 hit_csa20 ibias_cmp_csa20 olecs_comparator
-Cwire_in_csa20 in_csa20 0 20f
-Cwire_csa_out_csa20 fb_csa20 0 40f
 Cshout_csa20 shout_csa20 0 5.04p
 Chit_csa20 hit_csa20 0 25f
 
@@ -39,17 +36,12 @@ Xbias_csa0 vdd_csa0 vref_csa_csa0 vref_krum_csa0 vref_sh_csa0 vth_csa0 vinj_lo_c
 + ibias_csa_csa0 ibias_krum_csa0 ibias_sh_csa0 ibias_cmp_csa0 olecs_bench_bias
 Vdet_csa0 vdet_csa0 0 5
 Xdetector_csa0 in_csa0 vdet_csa0 olecs_detector ileak=5n cdet=1f
-Xcsa_csa0 vdd_csa0 0 in_csa0 amp_csa0 vref_csa_csa0 ibias_csa_csa0 olecs_csa
-Vbreak_csa0 fb_csa0 amp_csa0 dc 0 ac 0
-Ibreak_csa0 0 fb_csa0 dc 0 ac 0
-Xkrummenacher_csa0 vdd_csa0 0 in_csa0 fb_csa0 vref_krum_csa0 ibias_krum_csa0 olecs_krummenacher
-Xinject_csa0 vdd_csa0 0 in_csa0 strobe_csa0 vinj_lo_csa0 vinj_hi_csa0 olecs_inject
+Itest_csa0 0 in_csa0 dc 0 ac 0
+Xcore_csa0 vdd_csa0 0 in_csa0 out_csa0 vref_csa_csa0 vref_krum_csa0 ibias_csa_csa0 ibias_krum_csa0
++ strobe_csa0 vinj_lo_csa0 vinj_hi_csa0 olecs_core
 Rstrobe_csa0 strobe_csa0 0 100
-XCf_csa0 in_csa0 fb_csa0 sky130_fd_pr__cap_mim_m3_1 w={cf_width} l={cf_width}
-Xshaper_csa0 vdd_csa0 0 fb_csa0 shout_csa0 vref_sh_csa0 ibias_sh_csa0 olecs_shaper
+Xshaper_csa0 vdd_csa0 0 out_csa0 shout_csa0 vref_sh_csa0 ibias_sh_csa0 olecs_shaper
 Xcomparator_csa0 vdd_csa0 0 shout_csa0 vth_csa0 hit_csa0 ibias_cmp_csa0 olecs_comparator
-Cwire_in_csa0 in_csa0 0 20f
-Cwire_csa_out_csa0 fb_csa0 0 40f
 Cshout_csa0 shout_csa0 0 5.04p
 Chit_csa0 hit_csa0 0 25f
 
@@ -75,8 +67,20 @@ Chit_shaper hit_shaper 0 25f
 
 .control
 set num_threads=1
-set loops = ( csa20 csa0 shaper )
-set names = ( csa_pm_deg csa_pm_deg shaper_pm_deg )
+
+* kit capacitance of Cf
+ac lin 1 100k 100k
+let cf_farad = abs(imag(i(vmim))) / (2 * pi * 100k)
+print cf_farad
+set amplifiers = ( csa20 csa0 )
+set names = ( csa_pm_deg csa_pm_deg )
+set feedback = ( $&cf_farad $&cf_farad )
+.endc
+.include lib/transimpedance.sp
+
+.control
+set loops = ( shaper )
+set names = ( shaper_pm_deg )
 .endc
 .include lib/loopgain.sp
 .end

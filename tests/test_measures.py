@@ -52,3 +52,19 @@ def test_loop_gain_fails_without_its_break():
     assert errors(done)
     assert values["only_pm_deg"] == pytest.approx(5.44, abs=0.2)
     assert "absent_pm_deg" not in values
+
+
+def test_transimpedance_gives_known_margins():
+    done, values = run("transimpedance_two_pole.sp")
+    assert not errors(done)
+    assert values["slow_pm_deg"] == pytest.approx(52.10, abs=0.2)
+    assert values["fast_pm_deg"] == pytest.approx(26.37, abs=0.2)
+    assert values["crossover_slow"] == pytest.approx(780.5e3, rel=0.01)
+    assert values["crossover_fast"] == pytest.approx(4.036e6, rel=0.01)
+
+
+def test_transimpedance_fails_without_its_output():
+    done, values = run("transimpedance_missing_output.sp")
+    assert errors(done)
+    assert values["only_pm_deg"] == pytest.approx(90.06, abs=0.2)
+    assert "absent_pm_deg" not in values
