@@ -1,10 +1,13 @@
 # OLECS channel: benches through signoff, and the project's own tests
 
 CONFIG := signoff/olecs.toml
+CORE_CONFIG := signoff/olecs_core.toml
 CORNERS := tt,ss_hot,ss_cold,ff_hot,ff_cold
 PYTHON ?= python3
+MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+PEX_BENCHES := channel gain leakage noise psrr inject power stability startup
 
-.PHONY: typ corners mc optable results test unit signoff clean
+.PHONY: typ corners mc optable results layout pex test unit signoff clean
 
 # 5 fC through the detector with 5 nA of leakage
 typ:
@@ -25,6 +28,25 @@ optable:
 results:
 	signoff run $(CONFIG) --out build/results || true
 	$(PYTHON) scripts/results_table.py $(CONFIG) build/results "signoff run of commit $$(git describe --always --dirty)" README.md
+
+# the core's GDS from its Magic scripts; a Magic error fails the target
+layout: build/layout/olecs_core.gds
+
+build/layout/olecs_core.gds: $(wildcard layout/*.tcl)
+	rm -f $@
+	mkdir -p build/layout
+	$(MAGIC) layout/olecs_core.tcl > build/layout/magic.log 2>&1 < /dev/null
+	@if grep -nE "^Error|Error parsing|Unrecognized layer|invalid command" build/layout/magic.log; then \
+	  echo "layout: Magic reported errors, see build/layout/magic.log"; exit 1; fi
+	test -s $@
+
+# the channel benches on the extracted core beside the schematic
+pex: layout
+	signoff extract $(CORE_CONFIG)
+	signoff sim $(CONFIG) $(PEX_BENCHES) --corner $(CORNERS) --samples 0 --schematic --out build/pex/schematic
+	signoff sim $(CONFIG) $(PEX_BENCHES) --corner $(CORNERS) --samples 0 --out build/pex/extracted
+	$(PYTHON) scripts/pex_table.py build/pex/schematic build/pex/extracted > build/pex/table.md
+	cat build/pex/table.md
 
 unit:
 	$(PYTHON) -m pytest -q tests
