@@ -24,6 +24,7 @@ let late = time gt 4.9m
 let half_supply = v(vdd)[length(time) - 1] / 2
 let hits = risingedges(v(hit) * late, half_supply)
 let powerup_hits = risingedges(v(hit) * (1 - late), half_supply)
-print hits powerup_hits peak_mv
+let last_powerup_hit_ms = lastrise(v(hit) * (1 - late), half_supply, time) * 1000
+print hits powerup_hits last_powerup_hit_ms peak_mv
 .endc
 .end

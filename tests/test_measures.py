@@ -32,6 +32,14 @@ def test_rising_edges_count_a_known_train():
     assert values["unreached_edges"] == 0
 
 
+def test_last_rise_gives_the_time_of_the_last_edge():
+    done, values = run("rising_edges.sp")
+    assert not errors(done)
+    assert values["train_last"] == pytest.approx(7.005e-6, abs=20e-9)
+    assert values["early_last"] == pytest.approx(4.005e-6, abs=20e-9)
+    assert values["high_last"] == 0
+
+
 def test_rising_edges_fail_on_a_missing_vector():
     done, values = run("rising_edges_missing.sp")
     assert errors(done)

@@ -15,6 +15,9 @@ let train_edges = risingedges(v(train), 0.5)
 let late_edges = risingedges(v(train) * (time gt 5u), 0.5)
 let high_edges = risingedges(v(high), 0.5)
 let unreached_edges = risingedges(v(train), 1.5)
-print train_edges late_edges high_edges unreached_edges
+let train_last = lastrise(v(train), 0.5, time)
+let early_last = lastrise(v(train) * (time lt 5u), 0.5, time)
+let high_last = lastrise(v(high), 0.5, time)
+print train_edges late_edges high_edges unreached_edges train_last early_last high_last
 .endc
 .end
