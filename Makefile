@@ -7,7 +7,7 @@ PYTHON ?= python3
 MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 PEX_BENCHES := channel gain leakage noise psrr inject power stability startup
 
-.PHONY: typ corners mc optable results layout pex test unit signoff clean
+.PHONY: typ corners mc optable results layout layout_png pex test unit signoff clean
 
 # 5 fC through the detector with 5 nA of leakage
 typ:
@@ -39,6 +39,10 @@ build/layout/olecs_core.gds: $(wildcard layout/*.tcl)
 	@if grep -nE "^Error|Error parsing|Unrecognized layer|invalid command" build/layout/magic.log; then \
 	  echo "layout: Magic reported errors, see build/layout/magic.log"; exit 1; fi
 	test -s $@
+
+# picture of the drawn core for the documents
+layout_png: layout
+	klayout -zz -r scripts/layout_png.py -rd gds=build/layout/olecs_core.gds -rd png=doc/olecs_core_layout.png
 
 # the channel benches on the extracted core beside the schematic
 pex: layout
