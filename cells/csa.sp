@@ -32,7 +32,10 @@ XCnc vss ncasc vss vss sky130_fd_pr__nfet_01v8 w=40 l=20 ad=11.6 as=11.6 pd=80.5
 
 * PMOS cascode gate, filtered to vdd
 XMcpsink pcdiode fbias vss vss sky130_fd_pr__nfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
-XMcpdiode pcdiode pcdiode vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* A narrow, short diode moves more over the corners than the wide cascodes. pcasc then sits
+* lower at the cold corners, where the loads need room, and no lower at ff_hot, where the
+* reference cascode has none.
+XMcpdiode pcdiode pcdiode vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=1.05 ad=0.122 as=0.122 pd=1.42 ps=1.42
 XRpc1 pcdiode pc1 vdd sky130_fd_pr__res_high_po_0p35 l=250
 XRpc2 pc1 pc2 vdd sky130_fd_pr__res_high_po_0p35 l=250
 XRpc3 pc2 pc3 vdd sky130_fd_pr__res_high_po_0p35 l=250
@@ -91,8 +94,10 @@ XMboost_out gate_out fold_out vss vss sky130_fd_pr__nfet_01v8_lvt w=40 l=2 ad=11
 XMboost_ref gate_ref fold_ref vss vss sky130_fd_pr__nfet_01v8_lvt w=40 l=2 ad=11.6 as=11.6 pd=80.58 ps=80.58
 
 * cascoded PMOS mirror load, 60 uA per branch
-XMcp_out high pcasc load_out vdd sky130_fd_pr__pfet_01v8_lvt w=160 l=2 ad=46.4 as=46.4 pd=320.58 ps=320.58
-XMcp_ref mirror pcasc load_ref vdd sky130_fd_pr__pfet_01v8_lvt w=160 l=2 ad=46.4 as=46.4 pd=320.58 ps=320.58
+* L = 1.2 for a low Vdsat. At ff_hot the load's Vsg (0.53 V) has to cover the Vdsat of both
+* the load and the reference cascode.
+XMcp_out high pcasc load_out vdd sky130_fd_pr__pfet_01v8_lvt w=160 l=1.2 ad=46.4 as=46.4 pd=320.58 ps=320.58
+XMcp_ref mirror pcasc load_ref vdd sky130_fd_pr__pfet_01v8_lvt w=160 l=1.2 ad=46.4 as=46.4 pd=320.58 ps=320.58
 XMload_out load_out mirror vdd vdd sky130_fd_pr__pfet_01v8_lvt w=80 l=2 ad=23.2 as=23.2 pd=160.58 ps=160.58
 XMload_ref load_ref mirror vdd vdd sky130_fd_pr__pfet_01v8_lvt w=80 l=2 ad=23.2 as=23.2 pd=160.58 ps=160.58
 

@@ -1,0 +1,1 @@
+* shaper schematic stand-in for the crossings table tests

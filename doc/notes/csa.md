@@ -105,6 +105,32 @@ The regulated cascodes set the fold nodes from the boost device's Vgs, which mov
 
 The wider pair needs less Vsg, so the common source sits lower (1.07 V at ss_cold, 0.69 V at ff_hot), and the lvt sinks need less Vdsat. At ss_cold the tail cascode now keeps 0.15 V, the reference cascode 0.10 V and the PMOS loads 27 mV. At ff_hot the fold sinks keep 68 mV and the input device 0.19 V, and the reference PMOS cascode is 41 mV inside triode.
 
+### Mirror loads
+
+The PMOS mirror loads were then the analog devices closest to triode: 26 mV of margin at ss_cold, 64 mV at ff_cold and 75 mV at tt, while the reference cascode sat 43 mV inside triode at ff_hot. On the reference side both devices share the load's own Vsg. The load gets the difference between the pcasc diode's Vsg and the cascode's Vsg, and the cascode gets the rest. At ff_hot that Vsg is only 0.53 V, so the two margins add up to 77 mV there, against 563 mV at ss_cold. Lowering pcasc at every corner, or widening the loads, would only have pushed the reference cascode further into triode at ff_hot. What was needed is a pcasc that moves more with the corner than the cascode's gate-source voltage does.
+
+Two changes give that.
+
+- The pcasc diode is now a 0.42/1.05 lvt device instead of 1/2. A narrow, short lvt diode at 4 uA spreads more over the corners than the wide cascodes. In a lone diode at 4 to 4.7 uA, at about the same level at ss_cold, its Vsg falls by about 0.27 V from ss_cold to ff_hot, against 0.21 V for the 1/2 diode. pcasc therefore drops by about 50 mV at ss_cold and stays where it was at ff_hot. Note that this does not help ff_cold.
+- The cascodes are now 160/1.2 instead of 160/2. Their lower Vdsat raises the sum of the two margins by about 35 mV at every corner, which brings ff_cold up and keeps the reference cascode at ff_hot where it was.
+
+Saturation margins (mV) from the operating point with 5 nA of leakage (optable bench, signoff sim of the working tree at commit f169218, before and after the change):
+
+| Corner | XMload_ref before | XMload_ref after | XMcp_ref before | XMcp_ref after | XMcp_out before | XMcp_out after |
+|---|---|---|---|---|---|---|
+| tt | 75 | 130 | 237 | 219 | 388 | 372 |
+| ss_hot | 86 | 162 | 185 | 147 | 134 | 98 |
+| ss_cold | 27 | 111 | 536 | 486 | 278 | 233 |
+| ff_hot | 119 | 152 | -43 | -40 | 520 | 522 |
+| ff_cold | 64 | 102 | 313 | 309 | 657 | 655 |
+| ff at 1.62 V and 85 C | 98 | 132 | -20 | -17 | 181 | 183 |
+
+XMload_out keeps 105 to 174 mV over the same corners. The price is the output cascode at ss_hot, which now keeps 98 mV instead of 134 mV.
+
+The short cascodes did not cost supply rejection or stability. With the detector attached, psrr_db went from 40.1, 34.9, 35.7, 34.0 and 33.8 dB to 40.2, 36.4, 35.7, 35.4 and 35.1 dB (tt, ss_hot, ss_cold, ff_hot, ff_cold), and the least CSA phase margin from 55.6 to 57.5 deg (ss_cold, 20 pF). The break inside the core gives 56.8 deg before and 58.6 deg after. Over the 16 mismatch samples at tt the rejection is 36.1 to 50.1 dB. ENC and the charge gain moved by less than 0.5%, and the leakage gain change by less than 0.1 percentage point. These figures come from signoff sim of the same working tree at the five corners, with the row benches.
+
+We also tried 240/2 cascodes with a 0.42/1.1 diode. They gave the loads about the same room, but psrr_db fell to 31.1 dB at ss_cold and 33.0 dB at tt. We think the larger gate-drain capacitance from the high node to pcasc, which is held to vdd, is the cause.
+
 ## Supply current
 
 The channel draws 1.77 mW at tt (1.80 mW before the second pass, 1.75 mW before the cascode boost) and at most 1.95 mW at ff_hot. The tail runs at 589 uA and the fold sinks at 359 uA.

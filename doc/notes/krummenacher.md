@@ -57,7 +57,7 @@ The fingers run in moderate inversion, so the pair's transconductance is lower t
 
 The network adds parallel noise at csa_in. At 5 nA of leakage Ma1 carries about 23 nA into csa_in and the slow sink about 28 nA out of it, so the network's share of the ENC is 478 e at tt, 477 e at ff_hot and 559 e at ss_hot, well above the detector's own shot noise (190 to 240 e). At ff_hot the largest terms are Ma1 (249 e), the sink XMm (228 e), its eight resistor segments (104 e each, 294 e together) and the tail (120 e). With the CSA's wider input pair this is now the largest block at ss_hot.
 
-The degeneration cannot simply be made longer. At ff_hot with 50 nA the sink carries about 64 nA, so doubling the 2.2 MOhm there would lift its source by another 0.14 V against only 0.21 V of Vds, and the slow node by the same amount against Mb's 0.16 V of margin. The currents themselves follow from N = 4 and the 100 nA tail, because Ma1 carries a quarter of what Mb leaves over. A smaller Ma1 current at the same tau_f would need more fingers on vss and wider fingers in weak inversion, which would also change how tau_f moves with leakage. That has not been tried.
+The degeneration cannot simply be made longer. At ff_hot with 50 nA the sink carries about 64 nA, so doubling the 2.2 MOhm there would lift its source by another 0.14 V against only 0.21 V of Vds, and the slow node by the same amount against Mb's 0.16 V of margin. The currents themselves follow from N = 4 and the 100 nA tail, because Ma1 carries a quarter of what Mb leaves over. A smaller Ma1 current at the same tau_f needs more fingers on vss and wider fingers in weak inversion. Six 4/8 fingers do that and lower the ENC at ff_hot from 903 to 872 e, but they cost 5 deg of CSA phase margin and some of Mb's headroom, so they were not kept (see the note "ENC pass toward the stretch row").
 
 ## Tail gate filter
 
