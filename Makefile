@@ -6,8 +6,13 @@ CORNERS := tt,ss_hot,ss_cold,ff_hot,ff_cold
 PYTHON ?= python3
 MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 PEX_BENCHES := channel gain leakage noise psrr inject power stability startup
+CROSSINGS := ss_cold_low_rc,ff_hot_low_vdd,ff_hot_low_vdd_high_rc,ss_hot_low_rc
+CROSSING_BENCHES := channel gain leakage noise psrr inject stability csa_break comparator
+CROSSINGS_RUN ?= build/crossings
+CROSSINGS_OPTIONS ?= --schematic
+CORES ?= 2
 
-.PHONY: typ corners mc optable results layout layout_png pex test unit signoff clean
+.PHONY: typ corners mc optable results layout layout_png pex crossings test unit signoff clean
 
 # 5 fC through the detector with 5 nA of leakage
 typ:
@@ -52,15 +57,29 @@ pex: layout
 	$(PYTHON) scripts/pex_table.py build/pex/schematic build/pex/extracted > build/pex/table.md
 	cat build/pex/table.md
 
+# the block benches once at the crossings of the specification's ranges, outside CI
+# A missed row still writes doc/crossings.rst and then fails the target. The core is simulated
+# as its schematic, because make pex compares the drawn one; CROSSINGS_OPTIONS= takes it extracted.
+crossings:
+	status=0; \
+	signoff sim crossings/olecs.toml $(CROSSING_BENCHES) --corner $(CROSSINGS) --samples 0 $(CROSSINGS_OPTIONS) -j $(CORES) --out $(CROSSINGS_RUN)/channel || status=$$?; \
+	signoff sim crossings/olecs_core.toml core --corner $(CROSSINGS) --samples 0 $(CROSSINGS_OPTIONS) -j $(CORES) --out $(CROSSINGS_RUN)/core || status=$$?; \
+	$(PYTHON) scripts/crossings_table.py "signoff sim of commit $$(git describe --always --dirty)" \
+	  crossings/olecs.toml $(CROSSINGS_RUN)/channel crossings/olecs_core.toml $(CROSSINGS_RUN)/core --output doc/crossings.rst || exit $$?; \
+	exit $$status
+
 unit:
 	$(PYTHON) -m pytest -q tests
 
 signoff:
 	signoff run $(CONFIG)
 
-# what CI runs: own tests, the whole sign-off, and what is still open
-test: unit
-	status=0; signoff run $(CONFIG) || status=$$?; \
+# what CI runs: own tests, the core's layout, the whole sign-off of both configurations,
+# and what is still open
+test: unit layout
+	status=0; \
+	signoff run $(CONFIG) || status=$$?; \
+	signoff run $(CORE_CONFIG) || status=$$?; \
 	echo "Open items (signoff/pending):"; cat signoff/pending; exit $$status
 
 clean:
