@@ -30,9 +30,11 @@ optable:
 	$(PYTHON) scripts/optable.py --collect build/optable tt,ss_cold "signoff sim of commit $$(git describe --always --dirty)" > doc/operating_points.rst
 
 # the README's results table from a whole sign-off run of the working tree
-results:
+results: layout
 	signoff run $(CONFIG) --out build/results || true
-	$(PYTHON) scripts/results_table.py $(CONFIG) build/results "signoff run of commit $$(git describe --always --dirty)" README.md
+	signoff run $(CORE_CONFIG) --out build/results_core || true
+	$(PYTHON) scripts/results_table.py "signoff run of commit $$(git describe --always --dirty)" \
+	  $(CONFIG) build/results $(CORE_CONFIG) build/results_core --readme README.md
 
 # the core's GDS from its Magic scripts; a Magic error fails the target
 layout: build/layout/olecs_core.gds

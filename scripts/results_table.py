@@ -1,11 +1,12 @@
 #!/usr/bin/env python3
-"""Results table for the README from a signoff run's spec/values.csv and spec/table.md.
+"""Results table for the README from signoff runs' spec/values.csv and spec/table.md.
 
-Usage: results_table.py CONFIG RUN_FOLDER RUN_NAME [README]. Prints a Markdown table with
-each row's limit, its figure at tt (the range where a bench prints several, or
-over the mismatch samples), and the worst figure over every corner with the
-status that signoff gave it. With README it replaces the part between the
-lines <!-- results --> and <!-- /results --> there instead.
+Usage: results_table.py RUN_NAME CONFIG RUN_FOLDER [CONFIG RUN_FOLDER ...] [--readme README].
+Prints a Markdown table with each row's limit, its figure at tt (the range where a
+bench prints several, or over the mismatch samples), the worst figure over every
+corner with the status that signoff gave it, and the netlist of the core that the
+figures come from. With --readme it replaces the part between the lines
+<!-- results --> and <!-- /results --> there instead.
 """
 
 import csv
@@ -15,16 +16,36 @@ import tomllib
 from pathlib import Path
 
 
-def rows(config):
-    """[spec row] of a configuration and the files it includes, in order."""
+def tables(config):
+    """[table] of a configuration and the files it includes, the innermost first."""
     found = []
     path = Path(config)
     while True:
         data = tomllib.loads(path.read_text())
-        found = data.get("spec", []) + found
+        found.insert(0, data)
         if "include" not in data:
             return found
         path = Path(data["include"])
+
+
+def rows(config):
+    """[spec row] of a configuration and the files it includes, in order."""
+    return [row for data in tables(config) for row in data.get("spec", [])]
+
+
+CORE_INCLUDE = re.compile(r"^\s*\.include\s+\S*cells/(olecs|olecs_core)\.sp\s*$", re.MULTILINE | re.IGNORECASE)
+
+
+def source(config, row, folder):
+    """Which netlist of the core a row's figures come from: its bench's deck must include the
+    channel or the core, and the run must have simulated the core extracted."""
+    bench = row["figure"].split(".")[0]
+    decks = [entry.get("deck") for data in tables(config) for entry in data.get("bench", []) if entry["name"] == bench]
+    if len(decks) != 1:
+        raise SystemExit(f"results_table: bench {bench} of row {row['name']} is not in {config}")
+    if decks[0] is None or not CORE_INCLUDE.search(Path(decks[0]).read_text()):
+        return "schematic"
+    return "extracted core" if (Path(folder) / "netlists" / "olecs_core.spice").exists() else "schematic"
 
 
 def typical(values):
@@ -65,17 +86,23 @@ def limit(row):
     return f"at least {row['min']}{unit}" if "min" in row else f"at most {row['max']}{unit}"
 
 
-def table(config, folder, run):
-    values = read_values(Path(folder) / "spec" / "values.csv")
-    status = read_status(Path(folder) / "spec" / "table.md")
-    lines = [f"Figures from {run}. Every figure comes from the schematic with estimated wire loads; none is from an extracted layout yet.", "",
-             "| Row | Limit | At tt | Worst | Where | Status |", "|---|---|---|---|---|---|"]
-    for row in rows(config):
-        if row["about"] not in status:
-            raise SystemExit(f"results_table: row {row['name']} is not in the run's table")
-        worst, unit, where, state = status[row["about"]]
-        worst = f"{worst} {unit}".strip() if worst else ""
-        lines.append(f"| {row['about']} ({row['name']}) | {limit(row)} | {typical(values.get(row['name'], []))} | {worst} | {where} | {state} |")
+def table(runs, run):
+    """Markdown table of every row of each (CONFIG, RUN_FOLDER) in runs."""
+    lines = [f"Figures from {run}. The netlist column says whether a row's figures come from the extracted core or "
+             "from the schematic with estimated wire loads; the shaper and the comparator are schematic in both.", "",
+             "| Row | Limit | At tt | Worst | Where | Status | Netlist |", "|---|---|---|---|---|---|---|"]
+    for config, folder in runs:
+        values = read_values(Path(folder) / "spec" / "values.csv")
+        status = read_status(Path(folder) / "spec" / "table.md")
+        for row in rows(config):
+            if row["about"] not in status:
+                raise SystemExit(f"results_table: row {row['name']} is not in the run's table")
+            worst, unit, where, state = status[row["about"]]
+            worst = f"{worst} {unit}".strip() if worst else ""
+            measured = values.get(row["name"], [])
+            netlist = source(config, row, folder) if measured else ""
+            state = state.replace(" on the schematic", "")
+            lines.append(f"| {row['about']} ({row['name']}) | {limit(row)} | {typical(measured)} | {worst} | {where} | {state} | {netlist} |")
     return "\n".join(lines)
 
 
@@ -88,10 +115,18 @@ def into_readme(path, text):
 
 
 if __name__ == "__main__":
-    if len(sys.argv) not in (4, 5):
+    arguments = sys.argv[1:]
+    readme = None
+    if "--readme" in arguments:
+        at = arguments.index("--readme")
+        readme = arguments[at + 1] if at + 1 < len(arguments) else None
+        del arguments[at:at + 2]
+        if readme is None:
+            raise SystemExit(__doc__.split("\n\n")[1])
+    if len(arguments) < 3 or len(arguments) % 2 != 1:
         raise SystemExit(__doc__.split("\n\n")[1])
-    text = table(*sys.argv[1:4])
-    if len(sys.argv) == 5:
-        into_readme(sys.argv[4], text)
+    text = table(list(zip(arguments[1::2], arguments[2::2])), arguments[0])
+    if readme:
+        into_readme(readme, text)
     else:
         print(text)

@@ -19,6 +19,14 @@ gain,tt,19.8,mV/fC,schematic
 gain,ss_cold,16.8,mV/fC,schematic
 """
 CONFIG = """
+[[bench]]
+name = "gain"
+deck = "DECKS/gain.sp"
+
+[[bench]]
+name = "noise"
+deck = "DECKS/noise.sp"
+
 [[spec]]
 name = "gain"
 figure = "gain.gain_mv_fc"
@@ -41,8 +49,16 @@ def run(tmp_path):
     (tmp_path / "spec").mkdir()
     (tmp_path / "spec" / "table.md").write_text(TABLE)
     (tmp_path / "spec" / "values.csv").write_text(VALUES)
-    (tmp_path / "olecs.toml").write_text(CONFIG)
+    (tmp_path / "olecs.toml").write_text(CONFIG.replace("DECKS", str(tmp_path)))
+    (tmp_path / "gain.sp").write_text("* gain\n.include ../cells/olecs.sp\n.end\n")
+    (tmp_path / "noise.sp").write_text("* noise\n.include ../cells/comparator.sp\n.end\n")
+    (tmp_path / "netlists").mkdir()
+    (tmp_path / "netlists" / "olecs_comparator.schematic.spice").write_text("")
     return tmp_path
+
+
+def extract(run):
+    (run / "netlists" / "olecs_core.spice").write_text("")
 
 
 def test_typical_gives_the_range_in_either_order():
@@ -60,21 +76,39 @@ def test_limits_read_as_words():
 
 
 def test_table_takes_tt_from_values_and_worst_from_signoff(run):
-    text = results_table.table(run / "olecs.toml", run, "a test run")
-    assert "| Gain (gain) | 15 to 25 mV/fC | 19.8 to 20.2 | 16.8 mV/fC | ss_cold | met on the schematic |" in text
-    assert "| Noise (noise) | at most 1000 e- | not measured |  |  | not measured |" in text
+    text = results_table.table([(run / "olecs.toml", run)], "a test run")
+    assert "| Gain (gain) | 15 to 25 mV/fC | 19.8 to 20.2 | 16.8 mV/fC | ss_cold | met | schematic |" in text
+    assert "| Noise (noise) | at most 1000 e- | not measured |  |  | not measured |  |" in text
+
+
+def test_a_row_is_extracted_only_where_its_deck_holds_the_core(run):
+    extract(run)
+    assert results_table.source(run / "olecs.toml", {"name": "gain", "figure": "gain.gain_mv_fc"}, run) == "extracted core"
+    assert results_table.source(run / "olecs.toml", {"name": "noise", "figure": "noise.enc_e"}, run) == "schematic"
+    text = results_table.table([(run / "olecs.toml", run)], "a test run")
+    assert "| Gain (gain) | 15 to 25 mV/fC | 19.8 to 20.2 | 16.8 mV/fC | ss_cold | met | extracted core |" in text
+
+
+def test_a_row_whose_bench_is_unknown_fails(run):
+    with pytest.raises(SystemExit, match="bench other"):
+        results_table.source(run / "olecs.toml", {"name": "other", "figure": "other.x"}, run)
+
+
+def test_two_configurations_give_one_table(run):
+    text = results_table.table([(run / "olecs.toml", run), (run / "olecs.toml", run)], "a test run")
+    assert text.count("| Gain (gain) |") == 2
 
 
 def test_a_garbled_table_fails(run):
     (run / "spec" / "table.md").write_text(TABLE + "| broken line |\n")
     with pytest.raises(SystemExit):
-        results_table.table(run / "olecs.toml", run, "a test run")
+        results_table.table([(run / "olecs.toml", run)], "a test run")
 
 
 def test_a_row_missing_from_the_run_fails(run):
     (run / "spec" / "table.md").write_text(TABLE.replace("| Noise |", "| Other |"))
     with pytest.raises(SystemExit):
-        results_table.table(run / "olecs.toml", run, "a test run")
+        results_table.table([(run / "olecs.toml", run)], "a test run")
 
 
 def test_readme_block_is_replaced_once(tmp_path):
