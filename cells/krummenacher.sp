@@ -15,9 +15,12 @@ XMstack stack stack pdiode pdiode sky130_fd_pr__pfet_01v8_lvt w=20 l=1 ad=5.8 as
 * its W/L. That gives about 200 MOhm, where a plain pseudo-resistor is undefined and would
 * leave the tail unsettled for tens of milliseconds after power-up.
 XMfilter tail_gate stack pdiode pdiode sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20 ad=0.12 as=0.12 pd=1.42 ps=1.42
-* 5.5 pF to vdd in accumulation: gate on vdd, well on the filtered node
-XCfilter1 tail_gate vdd tail_gate tail_gate sky130_fd_pr__pfet_01v8 w=20 l=18 ad=5.8 as=5.8 pd=40.58 ps=40.58
-XCfilter2 tail_gate vdd tail_gate tail_gate sky130_fd_pr__pfet_01v8 w=20 l=18 ad=5.8 as=5.8 pd=40.58 ps=40.58
+* 5.45 pF of MIM to vdd, top plate on the filtered node
+* A PMOS capacitor would put its n-well on tail_gate, and the well's 0.1 pF to the substrate
+* pulls the tail's gate off vdd. The MIM leaves nothing on tail_gate but vdd and its wiring.
+XCfilter1 tail_gate vdd sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+XCfilter2 tail_gate vdd sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+XCfilter3 tail_gate vdd sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 
 * tail, long for low output conductance to vdd
 XMtail source tail_gate vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58

@@ -10,8 +10,11 @@ namespace eval olecs_inject {
     variable switch_w 1
     variable switch_l 0.15
 
-    # injection capacitor, square
+    # injection capacitor, square, with its top plate contact a narrow strip on the in side
+    # Magic counts the met4 over a MIM against the bottom plate as well, so a full
+    # contact would add about 3 fF to Cinj in the extraction.
     variable cinj_size 5
+    variable cinj_contact 7
 
     variable column_pitch 3.0
     variable devices [dict create]
@@ -177,6 +180,7 @@ proc olecs_inject::build {} {
     variable switch_w
     variable switch_l
     variable cinj_size
+    variable cinj_contact
     variable column_pitch
     variable devices
     set devices [dict create]
@@ -195,9 +199,11 @@ proc olecs_inject::build {} {
     # Cinj on the south edge, turned so that its bottom plate contact faces north
     set half [expr {$cinj_size / 2.0}]
     set cinj_y [expr {0.3 + $half + 0.93}]
-    device XCinj sky130_fd_pr__cap_mim_m3_1 c $plate_x $cinj_y [list w $cinj_size l $cinj_size] 270
+    device XCinj sky130_fd_pr__cap_mim_m3_1 c $plate_x $cinj_y \
+        [list w $cinj_size l $cinj_size ccov +$cinj_contact] 270
     set plate_top [expr {$cinj_y + $half + 0.93}]
-    set top_plate_bottom [expr {$cinj_y - 0.73 - $half + 0.2}]
+    set strip_top [expr {$cinj_y - 0.73 - $half + 0.2 + ($cinj_size - 0.4) * $cinj_contact / 100.0 + 0.005}]
+    set strip_half [expr {$half - 0.195}]
 
     # vss shield between Cinj and the switches, and the NMOS rail
     set shield_bottom [expr {$plate_top + 0.45}]
@@ -250,9 +256,18 @@ proc olecs_inject::build {} {
     via3 0.6 $rail_y
 
     # in: Cinj top plate down to the south edge
-    set in_width [expr {min(2.0, $cinj_size - 0.6)}]
-    label_port in metal4 [expr {$plate_x - $in_width / 2.0}] 0 [expr {$plate_x + $in_width / 2.0}] \
-        [expr {$top_plate_bottom + 0.3}]
+    label_port in metal4 [expr {$plate_x - $strip_half}] 0 [expr {$plate_x + $strip_half}] $strip_top
+
+    # vss guard beside the in strip, up both sides of Cinj to the shield
+    # Magic books the fringe of a lone met4 edge over a MIM against the bottom plate, so the
+    # strip's inner edge gets a neighbour at the wide-metal spacing.
+    set guard_half [expr {$half + 0.75}]
+    rect metal4 [expr {$plate_x - $guard_half}] [expr {$strip_top + 0.4}] \
+        [expr {$plate_x + $guard_half}] [expr {$strip_top + 0.7}]
+    foreach side {-1 1} {
+        set x [expr {$plate_x + $side * ($half + 0.6)}]
+        vwire metal4 $x [expr {$strip_top + 0.55}] $shield_bottom 0.3
+    }
 
     # rings: inverters through their sources, switches tapped to the rails
     foreach name {XMinv1n XMinv2n XMinv1p XMinv2p} {

@@ -13,8 +13,11 @@ namespace eval olecs_krummenacher {
     variable stack_l 1
     variable filter_w 0.42
     variable filter_l 20
-    variable cfilter_w 20
-    variable cfilter_l 18
+    variable cfilter_size 30
+    variable cfilter_count 3
+    variable cfilter_pitch 31.6
+    variable cfilter_shield 3.0
+    variable cfilter_contact 2
 
     # bias reference
     variable ref_w 1
@@ -77,6 +80,12 @@ proc olecs_krummenacher::via2 {x y} {
     square metal2 $x $y 0.19
     square metal3 $x $y 0.25
     square via2 $x $y 0.14
+}
+
+proc olecs_krummenacher::via3 {x y} {
+    square metal3 $x $y 0.25
+    square metal4 $x $y 0.25
+    square via3 $x $y 0.16
 }
 
 proc olecs_krummenacher::label_port {name layer x1 y1 x2 y2} {
@@ -242,8 +251,11 @@ proc olecs_krummenacher::build {} {
     variable stack_l
     variable filter_w
     variable filter_l
-    variable cfilter_w
-    variable cfilter_l
+    variable cfilter_size
+    variable cfilter_count
+    variable cfilter_pitch
+    variable cfilter_shield
+    variable cfilter_contact
     variable ref_w
     variable ref_l
     variable mirror_w
@@ -354,20 +366,33 @@ proc olecs_krummenacher::build {} {
     set out_bus [expr {$vref_bus + 1.0}]
 
     # bias level: filter capacitors, filter resistor, stack, replica and reference
-    set tail_gate_bus [expr {$out_bus + 1.5}]
-    set pdiode_bus [expr {$tail_gate_bus + 1.0}]
+    set tail_gate_drop [expr {$out_bus + 1.5}]
+    set pdiode_bus [expr {$tail_gate_drop + 1.0}]
     set stack_bus [expr {$pdiode_bus + 1.0}]
     set bias_base [expr {$stack_bus + 1.2}]
-    set cfilter_ring_x [expr {$cfilter_l / 2.0 + 0.715}]
-    set cfilter_ring_y [expr {$cfilter_w / 2.0 + 0.655}]
-    set cfilter1_x [expr {1.5 + $cfilter_ring_x}]
-    set cfilter2_x [expr {$cfilter1_x + 2 * $cfilter_ring_x}]
-    set cfilter_y [expr {$bias_base + $cfilter_ring_y}]
-    device XCfilter1 sky130_fd_pr__pfet_01v8 p $cfilter1_x $cfilter_y \
-        [list w $cfilter_w l $cfilter_l nf 1 guard 1 topc 1 botc 0]
-    device XCfilter2 sky130_fd_pr__pfet_01v8 p $cfilter2_x $cfilter_y \
-        [list w $cfilter_w l $cfilter_l nf 1 guard 1 topc 1 botc 0]
-    set filter_x [expr {[ring_east XCfilter2] + 0.265 + 1.4 + 0.265 + $filter_l / 2.0 + 0.715}]
+
+    # filter capacitors: a row of MIMs over the bias level, bottom plate contacts south
+    # The top plate contacts are narrow strips beside the bottom plate contacts, and the two
+    # tail_gate drops rise east of the last MIM and in the first gap, never across a MIM.
+    # Magic books met4 over a MIM to whatever lies below it, so every um of tail_gate met4
+    # there would cost tens of aF to the substrate.
+    set tail_gate_x [expr {[parameter XMtail x] - [parameter XMtail l] / 2.0 + 1.0}]
+    set cfilter_half [expr {$cfilter_size / 2.0}]
+    set cfilter_plate_half [expr {$cfilter_half - 0.195}]
+    set cfilter_last_x [expr {$tail_gate_x - $cfilter_half - 0.75}]
+    set cfilter_first_x [expr {$cfilter_last_x - ($cfilter_count - 1) * $cfilter_pitch}]
+    set cfilter_bottom [expr {$tail_gate_drop + 1.5}]
+    set cfilter_y [expr {$cfilter_bottom + $cfilter_half + 0.93}]
+    set cfilter_strip [expr {max(0.32, ($cfilter_size - 0.4) * $cfilter_contact / 100.0) + 0.01}]
+    set cfilter_strip_bottom [expr {$cfilter_y - $cfilter_half + 0.925}]
+    set cfilter_strip_top [expr {$cfilter_strip_bottom + $cfilter_strip}]
+    for {set index 1} {$index <= $cfilter_count} {incr index} {
+        device XCfilter$index sky130_fd_pr__cap_mim_m3_1 c \
+            [expr {$cfilter_first_x + ($index - 1) * $cfilter_pitch}] $cfilter_y \
+            [list w $cfilter_size l $cfilter_size ccov -$cfilter_contact] 90
+    }
+    set filter_drain_x [expr {$cfilter_first_x + $cfilter_pitch / 2.0}]
+    set filter_x [expr {$filter_drain_x + $filter_l / 2.0 + 0.145}]
     set filter_y [expr {$bias_base + $filter_w / 2.0 + 0.655}]
     device XMfilter sky130_fd_pr__pfet_01v8_lvt p $filter_x $filter_y \
         [list w $filter_w l $filter_l nf 1 guard 1 topc 1 botc 0]
@@ -391,7 +416,7 @@ proc olecs_krummenacher::build {} {
         [expr {[ring_east $ck_east_last] + 0.265}] [expr {$rm_x + $snake_x + 0.265}]]
     set strap_x [expr {[tcl::mathfunc::max {*}$east_devices] + 1.2}]
     set width [snap [expr {$strap_x + 0.8}]]
-    set vdd_rail [expr {[ring_top XCfilter1] + 1.2}]
+    set vdd_rail [expr {[ring_top XMstack] + 1.2}]
     set height [snap [expr {$vdd_rail + 0.6}]]
 
     # rails
@@ -504,26 +529,68 @@ proc olecs_krummenacher::build {} {
     set vdd_x [expr {[ring_east XMtail] - 0.7}]
     ring_tap_h [ring_top XMtail] [expr {$vdd_x - 0.3}] [expr {$vdd_x + 0.3}]
     vwire metal1 $vdd_x [ring_top XMtail] $vdd_rail 0.3
-    set tail_gate_x [expr {[parameter XMtail x] - [parameter XMtail l] / 2.0 + 1.0}]
-    vwire metal1 $tail_gate_x [gate_y XMtail] $tail_gate_bus 0.3
-    via1 $tail_gate_x $tail_gate_bus
+    vwire metal1 $tail_gate_x [gate_y XMtail] $tail_gate_drop 0.3
 
-    # filter capacitors: gates on vdd, source, drain and well on tail_gate
-    foreach name {XCfilter1 XCfilter2} {
-        tie_to_ring $name 0
-        tie_to_ring $name 1
-        set x [parameter $name x]
-        vwire metal1 $x [gate_y $name] $vdd_rail 0.3
-        ring_tap_h [ring_bottom $name] [expr {$x - 1.0}] [expr {$x + 1.0}]
-        vwire metal1 $x [ring_bottom $name] $tail_gate_bus 0.3
-        via1 $x $tail_gate_bus
+    # filter capacitors: one met3 bottom plate, on the vdd rail between the MIMs and at both
+    # ends, because no via2 may sit under a MIM
+    # The plate reaches past the MIMs and south towards the out bus, clear of the drops,
+    # which takes a few tenths of a fF of tail_gate off the substrate in the extraction.
+    set gap [expr {$cfilter_pitch - $cfilter_size}]
+    set cfilter_west [expr {$cfilter_first_x - $cfilter_half - $cfilter_shield}]
+    set cfilter_east [expr {$cfilter_last_x + $cfilter_half + $cfilter_shield}]
+    set cfilter_top [expr {$cfilter_bottom + $cfilter_size + 1.86 + $cfilter_shield}]
+    rect metal3 $cfilter_west $cfilter_bottom $cfilter_east $cfilter_top
+    set apron_bottom [expr {$out_bus + 0.8}]
+    set apron_west $cfilter_west
+    foreach x [lsort -real [list $filter_drain_x $tail_gate_x]] {
+        rect metal3 $apron_west $apron_bottom [expr {$x - 1.45}] $cfilter_bottom
+        set apron_west [expr {$x + 1.45}]
+    }
+    rect metal3 $apron_west $apron_bottom $cfilter_east $cfilter_bottom
+    for {set index 0} {$index <= $cfilter_count} {incr index} {
+        set x [expr {$cfilter_first_x - $cfilter_half - $gap / 2.0 + $index * $cfilter_pitch}]
+        via1 $x $vdd_rail
+        via2 $x $vdd_rail
     }
 
+    # top plate strips bridged on met4
+    for {set index 1} {$index < $cfilter_count} {incr index} {
+        set x [parameter XCfilter$index x]
+        rect metal4 [expr {$x + $cfilter_plate_half - 1.0}] $cfilter_strip_bottom \
+            [expr {$x + $cfilter_pitch - $cfilter_plate_half + 1.0}] $cfilter_strip_top
+    }
+
+    # vdd met4 on both sides of the strips
+    # Magic books about 36 aF to the substrate for every um of a met4 edge with no met4
+    # beside it, even over met3. The bottom plate contacts are widened up to the strips, and
+    # a guard line north of them is tied to the bottom plate in the gaps, where via3 is allowed.
+    for {set index 1} {$index <= $cfilter_count} {incr index} {
+        set x [parameter XCfilter$index x]
+        rect metal4 [expr {$x - $cfilter_half - 0.14}] [expr {$cfilter_y - $cfilter_half - 0.43}] \
+            [expr {$x + $cfilter_half + 0.14}] [expr {$cfilter_strip_bottom - 0.3}]
+    }
+    set guard_west [expr {$cfilter_first_x - $cfilter_half - $gap / 2.0}]
+    set guard_east [expr {$cfilter_last_x + $cfilter_half + $gap / 2.0}]
+    rect metal4 [expr {$guard_west - 0.25}] [expr {$cfilter_strip_top + 0.3}] \
+        [expr {$guard_east + 0.25}] [expr {$cfilter_strip_top + 0.6}]
+    for {set index 0} {$index <= $cfilter_count} {incr index} {
+        via3 [expr {$guard_west + $index * $cfilter_pitch}] [expr {$cfilter_strip_top + 0.55}]
+    }
+
+    # tail_gate: the tail's gate and the filter resistor's drain up to the strips
+    foreach x [list $tail_gate_x $filter_drain_x] {
+        via1 $x $tail_gate_drop
+        via2 $x $tail_gate_drop
+        via3 $x $tail_gate_drop
+        vwire metal4 $x $tail_gate_drop [expr {$cfilter_strip_top - 0.25}] 0.5
+    }
+    rect metal4 [expr {$cfilter_last_x + $cfilter_plate_half - 1.0}] $cfilter_strip_bottom \
+        [expr {$tail_gate_x + 0.25}] $cfilter_strip_top
+
     # filter resistor: drain tail_gate, gate stack, source and well pdiode
-    pad_to_bus XMfilter 0 $tail_gate_bus
+    pad_to_bus XMfilter 0 $tail_gate_drop
     tie_to_ring XMfilter 1
     pad_to_bus XMfilter 1 $pdiode_bus
-    hwire metal2 $tail_gate_bus [parameter XCfilter1 x] $tail_gate_x 0.4
     set y [gate_y XMfilter]
     rect metal1 [expr {[gate_x XMfilter 0] + [gate_half XMfilter] - 1.0}] [expr {$y - 0.115}] \
         [expr {[pad_x XMstack 0] + 0.115}] [expr {$y + 0.115}]

@@ -2,6 +2,7 @@
 
 namespace eval olecs_core {
     variable cf_size 10
+    variable cf_contact 5
     variable output build/layout/olecs_core.gds
 }
 
@@ -134,6 +135,7 @@ proc olecs_core::bring_out {cell pin x y core_name} {
 
 proc olecs_core::build {} {
     variable cf_size
+    variable cf_contact
     variable output
 
     # blocks
@@ -198,8 +200,10 @@ proc olecs_core::build {} {
     place olecs_inject Xinject $inject_x $inject_y
 
     # Cf, turned so that its bottom plate contact faces south, away from the in bar
+    # Its top plate contact is a narrow strip on the in bar's side, because Magic counts
+    # met4 over a MIM against the bottom plate as well and would add 10 fF to Cf.
     box 0 0 0 0
-    magic::gencell sky130::sky130_fd_pr__cap_mim_m3_1 XCf_new w $cf_size l $cf_size
+    magic::gencell sky130::sky130_fd_pr__cap_mim_m3_1 XCf_new w $cf_size l $cf_size ccov +$cf_contact
     set cf_cell [instance list celldef XCf_new]
     select cell XCf_new
     delete
@@ -214,8 +218,19 @@ proc olecs_core::build {} {
     via3 [expr {$edge + 0.5}] $in_y
     rect metal4 [expr {$edge + 0.25}] [expr {$in_y - $bar_half}] [expr {$krum_x + 0.5}] [expr {$in_y + $bar_half}]
     via3 [expr {$krum_x + 0.25}] $in_y
-    rect metal4 [expr {$cf_x - 2.0}] [expr {$cf_y + $cf_half}] [expr {$cf_x + 2.0}] $in_y
+    set strip_bottom [expr {$cf_y + 0.73 + $cf_half - 0.205 - ($cf_size - 0.4) * $cf_contact / 100.0}]
+    set strip_half [expr {$cf_half - 0.195}]
+    rect metal4 [expr {$cf_x - $strip_half}] $strip_bottom [expr {$cf_x + $strip_half}] $in_y
     label_port in metal4 [expr {$edge + 0.8}] [expr {$in_y - $bar_half}] [expr {$edge + 1.6}] [expr {$in_y + $bar_half}]
+
+    # vss guard under Cf's in strip, west to the vss riser
+    # Magic books the fringe of a lone met4 edge over a MIM against the bottom plate, so the
+    # strip's inner edge gets a neighbour at the wide-metal spacing.
+    set guard_y [expr {$strip_bottom - 0.55}]
+    hwire metal4 $guard_y $riser_x [expr {$cf_x + $cf_half + 0.75}] 0.3
+    via3 $riser_x $guard_y
+    via2 $riser_x $guard_y
+    via1 $riser_x $guard_y
 
     # csa_out: from the CSA pin east under Cf, up past the in bar to the Krummenacher pin
     # It crosses under the in bar once, on met2, two layers below the bar.
