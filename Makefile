@@ -36,16 +36,14 @@ results: layout
 	$(PYTHON) scripts/results_table.py "signoff run of commit $$(git describe --always --dirty)" \
 	  $(CONFIG) build/results $(CORE_CONFIG) build/results_core --readme README.md
 
-# the core's GDS from its Magic scripts; a Magic error fails the target
-layout: build/layout/olecs_core.gds
-
-build/layout/olecs_core.gds: $(wildcard layout/*.tcl)
-	rm -f $@
+# the core's GDS from its Magic scripts, drawn anew each time; a Magic error fails the target
+layout:
+	rm -f build/layout/olecs_core.gds
 	mkdir -p build/layout
 	$(MAGIC) layout/olecs_core.tcl > build/layout/magic.log 2>&1 < /dev/null
 	@if grep -nE "^Error|Error parsing|Unrecognized layer|invalid command" build/layout/magic.log; then \
 	  echo "layout: Magic reported errors, see build/layout/magic.log"; exit 1; fi
-	test -s $@
+	test -s build/layout/olecs_core.gds
 
 # picture of the drawn core for the documents
 layout_png: layout

@@ -61,7 +61,9 @@ The degeneration cannot simply be made longer. At ff_hot with 50 nA the sink car
 
 ## Tail gate filter
 
-A plain pseudo-resistor has no defined value and would leave the tail unsettled for tens of milliseconds after power-up. The filter resistor is instead a 0.42/20 lvt PMOS that runs at the gate-source voltage of a 20/1 diode stacked under the tail's replica diode. At tt it measures 203 MOhm, and with the 5.5 pF accumulation capacitor the corner is 144 Hz.
+A plain pseudo-resistor has no defined value and would leave the tail unsettled for tens of milliseconds after power-up. The filter resistor is instead a 0.42/20 lvt PMOS that runs at the gate-source voltage of a 20/1 diode stacked under the tail's replica diode. At tt it measures 203 MOhm, and with 5.45 pF to vdd the corner is 144 Hz.
+
+The 5.5 pF was first two 20/18 pfet_01v8 in accumulation, with the gate on vdd and the well on the filtered node. The extracted core showed why that is wrong: the n-well of those devices has about 0.1 pF to the substrate, which the schematic cannot show, and it pulled the tail's gate off vdd by about 2%. The tail then carried enough supply ripple to take the channel's rejection at 100 kHz from 40 dB to 15 dB. The capacitor is now three 30 x 30 um MIMs (1.82 pF each at tt) with the top plate on the filtered node and the bottom plate on vdd, so nothing but vdd and its own short wiring loads that node (2.6 fF to other nets in the extraction, against 112 fF before). The layout note has the rest of that story.
 
 ## Supply ripple through the tail
 
