@@ -288,6 +288,7 @@ proc olecs_csa::resrow {x0 y0 chains segments seglength levels} {
     set x $x0
     set ytop $ybase
     set reach [dict create]
+    set rings {}
     foreach c $chains {
         lassign $c a b well
         set info [device sky130_fd_pr__res_high_po_0p35 w 0.35 l $seglength nx $segments \
@@ -322,6 +323,7 @@ proc olecs_csa::resrow {x0 y0 chains segments seglength levels} {
         # guard ring, over an n-well for a body on vdd
         # The bottom side carries no met1, because the terminal straps cross it.
         ring [expr {$well eq "vdd" ? "p" : "n"}] $rx1 $ry1 $rx2 $ry2 0
+        lappend rings [list $well $rx1 $ry1 $rx2 $ry2]
         set ry [expr {$ry1 + 0.12}]
         set rx [expr {($rx1 + $rx2) / 2.0}]
         rect mcon [expr {$rx - 0.5}] $ry [expr {$rx + 0.5}] [expr {$ry + 0.17}]
@@ -336,11 +338,18 @@ proc olecs_csa::resrow {x0 y0 chains segments seglength levels} {
         line $net [expr {$yl - 0.2}] [expr {$yl + 0.2}] [expr {[tcl::mathfunc::min {*}$xs] - 0.3}] \
             [expr {[tcl::mathfunc::max {*}$xs] + 0.3}]
     }
-    return [list $x [expr {$ytop + 0.25}]]
+    return [list $x [expr {$ytop + 0.25}] $rings]
+}
+
+# contact coverage for a top-plate strip of the given width on the west side
+# Magic counts met4 over met3 across the whole plate, so a full-width top contact
+# would add a wiring capacitance that the capm plate in fact shields.
+proc olecs_csa::ccov {size strip} {
+    return +[format %.2f [expr {100.0 * $strip / ($size - 0.4)}]]
 }
 
 # MIM capacitors, one per {top bottom size}
-proc olecs_csa::mimrow {x0 y0 caps levels} {
+proc olecs_csa::mimrow {x0 y0 caps levels strip} {
     set level 0.8
     set n [llength $levels]
     set ylev {}
@@ -353,7 +362,7 @@ proc olecs_csa::mimrow {x0 y0 caps levels} {
     set ytop $ybase
     foreach c $caps {
         lassign $c top bottom size
-        set info [device sky130_fd_pr__cap_mim_m3_1 w $size l $size]
+        set info [device sky130_fd_pr__cap_mim_m3_1 w $size l $size ccov [ccov $size $strip]]
         set bb [dict get $info bbox]
         set ox [snap [expr {$x - [lindex $bb 0]}]]
         set oy [snap [expr {$ybase - [lindex $bb 1]}]]
@@ -368,7 +377,7 @@ proc olecs_csa::mimrow {x0 y0 caps levels} {
         set py1 [expr {$oy + [lindex $pb 1]}]
 
         # top plate, met4 down past the bottom plate
-        set tx [expr {$cx1 + 1.5}]
+        set tx [expr {$cx1 + 0.2 + $strip / 2.0}]
         set yl [lindex $ylev [lsearch -exact $levels $top]]
         rect m4 [expr {$tx - 0.4}] [expr {$py1 - 2.3}] [expr {$tx + 0.4}] [expr {$cy1 + 1.0}]
         rect via3 [expr {$tx - 0.25}] [expr {$py1 - 2.25}] [expr {$tx + 0.25}] [expr {$py1 - 1.75}]
@@ -389,6 +398,50 @@ proc olecs_csa::mimrow {x0 y0 caps levels} {
             [expr {[tcl::mathfunc::max {*}$xs] + 0.45}]
     }
     return [list $x $ytop]
+}
+
+# n-well tap under a met2 line
+proc olecs_csa::welltap {x y} {
+    rect nsd [expr {$x - 0.205}] [expr {$y - 0.5}] [expr {$x + 0.205}] [expr {$y + 0.5}]
+    rect nsc [expr {$x - 0.085}] [expr {$y - 0.38}] [expr {$x + 0.085}] [expr {$y + 0.38}]
+    rect li [expr {$x - 0.165}] [expr {$y - 0.46}] [expr {$x + 0.165}] [expr {$y + 0.46}]
+    rect mcon [expr {$x - 0.085}] [expr {$y - 0.38}] [expr {$x + 0.085}] [expr {$y + 0.38}]
+    rect m1 [expr {$x - 0.175}] [expr {$y - 0.47}] [expr {$x + 0.175}] [expr {$y + 0.47}]
+    via1 $x [expr {$y - 0.13}] [expr {$y + 0.13}]
+}
+
+# MIM bank on one met3 bottom plate from x1 to x2, columns x rows of size square
+# Each column's top contact strip runs down past the plate to a met3 pad and onto a met2
+# bus under the plate's south edge. The top plates carry no other met4, because Magic
+# couples every met4 edge to the substrate even over a met3 plate.
+# Returns the plate {x1 y1 x2 y2}, the bus {y1 y2} and the east end of the pads.
+proc olecs_csa::mimbank {x1 y1 x2 columns rows size strip} {
+    set info [device sky130_fd_pr__cap_mim_m3_1 w $size l $size ccov [ccov $size $strip]]
+    set bb [dict get $info bbox]
+    set cb [dict get $info mimcap]
+    set width [expr {[lindex $bb 2] - [lindex $bb 0]}]
+    set pitchx [expr {$width + 1.6}]
+    set pitchy [expr {$size + 2.0}]
+    set bus1 [expr {$y1 + 0.6}]
+    set bus2 [expr {$y1 + 1.0}]
+    set plate1 [expr {$y1 + 2.2}]
+    set first [expr {$x2 - 0.3 - ($columns - 1) * $pitchx - $width + 0.2}]
+    for {set i 0} {$i < $columns} {incr i} {
+        set cx1 [expr {$first + $i * $pitchx}]
+        for {set j 0} {$j < $rows} {incr j} {
+            set cy1 [expr {$plate1 + 1.0 + $j * $pitchy}]
+            place [dict get $info def] [expr {$cx1 - [lindex $cb 0]}] [expr {$cy1 - [lindex $cb 1]}]
+        }
+        set top [expr {$cy1 + $size - 0.195}]
+        set sx [expr {$cx1 + 0.2 + $strip / 2.0}]
+        rect m4 [expr {$cx1 + 0.195}] [expr {$y1 + 0.45}] [expr {$cx1 + 0.205 + $strip}] $top
+        rect m3 [expr {$sx - 0.35}] [expr {$y1 + 0.45}] [expr {$sx + 1.2}] [expr {$y1 + 1.15}]
+        rect via3 [expr {$sx - 0.25}] [expr {$y1 + 0.55}] [expr {$sx + 0.25}] [expr {$y1 + 1.05}]
+        rect via2 [expr {$sx + 0.55}] [expr {$y1 + 0.65}] [expr {$sx + 0.95}] [expr {$y1 + 0.95}]
+    }
+    set y2 [expr {$cy1 + $size + 0.5}]
+    rect m3 $x1 $plate1 $x2 $y2
+    return [list [list $x1 $plate1 $x2 $y2] [list $bus1 $bus2] [expr {$sx + 1.2}]]
 }
 
 proc olecs_csa::build {} {
@@ -427,7 +480,8 @@ proc olecs_csa::build {} {
     set follow_w 1.5;  set follow_l 0.9;  set follow_nf 1
     set moscap_w 20;   set moscap_l 20;   set moscap_nf 2
     set res_segments 40; set res_seglength 25
-    set comp_size 19.93; set trim_size 15
+    set comp_size 19.93; set trim_size 15; set mim_strip 1.6
+    set filter_size 30
 
     set pfet sky130_fd_pr__pfet_01v8_lvt
     set nlvt sky130_fd_pr__nfet_01v8_lvt
@@ -444,15 +498,22 @@ proc olecs_csa::build {} {
         lappend caps [list high vss $comp_size]
     }
     lappend caps [list fold_ref vdd $trim_size]
-    set r [mimrow $x0 $y $caps {high vss fold_ref vdd}]
+    set r [mimrow $x0 $y $caps {high vss fold_ref vdd} $mim_strip]
     set xmax [lindex $r 0]
     set y [expr {[lindex $r 1] + $gap}]
 
     # bias filter resistors
-    set chains {{pdiode pbias vdd} {pcdiode pcasc vdd} {tcdiode tcasc vdd} {ncdiode ncasc vss}}
+    # The tcasc chain is turned end for end and its level line sits between pcasc and tcdiode,
+    # away from ncdiode, which follows vss.
+    set chains {{pdiode pbias vdd} {pcdiode pcasc vdd} {tcasc tcdiode vdd} {ncdiode ncasc vss}}
     set r [resrow $x0 $y $chains $res_segments $res_seglength \
-        {pdiode pbias pcdiode pcasc tcdiode tcasc ncdiode ncasc vdd vss}]
+        {pdiode pbias pcdiode pcasc tcasc tcdiode ncdiode ncasc vdd vss}]
     set xmax [expr {max($xmax, [lindex $r 0])}]
+    set level_low [lindex [lsearch -inline -index 0 $lines tcdiode] 1]
+    foreach ring [lindex $r 2] {
+        lassign $ring well - ring_bottom ring_east
+        if {$well eq "vdd"} {set level_east [expr {$ring_east + 0.25}]}
+    }
     set y [expr {[lindex $r 1] + $gap}]
 
     # filter capacitors to vdd
@@ -462,6 +523,7 @@ proc olecs_csa::build {} {
     }
     set r [mosrow $x0 $y p vdd $units {{vdd -1.5 1.5}} {pbias pcasc tcasc} {}]
     set xmax [expr {max($xmax, [lindex $r 0])}]
+    set moscap_top [lindex $r 1]
     set y [expr {[lindex $r 1] + $gap}]
 
     # PMOS bias sources and diodes
@@ -477,8 +539,11 @@ proc olecs_csa::build {} {
     lappend units [list $pfet $cpdiode_w $cpdiode_l $cpdiode_nf pcdiode b pcdiode t vdd]
     lappend units [list $pfet $tcsrc_w $tcsrc_l $tcsrc_nf tcdiode b tcdiode t vdd]
     set stripes {{gate_out -2.2 -1.7} {fbias -1.2 -0.7} {vdd -0.15 0.15} {ncdiode 0.7 1.2} {gate_ref 1.7 2.2}}
+    set first [llength $lines]
     set r [mosrow $x0 $y p vdd $units $stripes {pbias pdiode pcdiode tcdiode} {pdiode pcdiode tcdiode}]
     set xmax [expr {max($xmax, [lindex $r 0])}]
+    set bias_rail [lsearch -inline -index 0 [lrange $lines $first end] pbias]
+    set bias_east [expr {[lindex $r 0] + 0.25}]
     set y [expr {[lindex $r 1] + $gap}]
 
     # cascoded mirror load
@@ -497,6 +562,7 @@ proc olecs_csa::build {} {
     set stripes {{vdd -4.0 -2.8} {load_out -2.3 -1.1} {load_ref -0.6 0.6} {high 1.1 2.3} {mirror 2.8 4.0}}
     set r [mosrow $x0 $y p vdd $units $stripes {mirror} {pcasc}]
     set xmax [expr {max($xmax, [lindex $r 0])}]
+    set load_east [lindex $r 0]
     set y [expr {[lindex $r 1] + $gap}]
     set yout [expr {$y - $gap / 2.0}]
 
@@ -508,6 +574,7 @@ proc olecs_csa::build {} {
     set stripes {{vss -4.5 -2.0} {fdrain -0.65 -0.1} {out 0.1 0.65} {vdd 2.0 4.5}}
     set r [mosrow $x0 $y none vss $units $stripes {ncasc high} {vss} {} 1.5]
     set xmax [expr {max($xmax, [lindex $r 0])}]
+    set follower_east [lindex $r 0]
     set y [expr {[lindex $r 1] + $gap}]
 
     # NMOS references and follower sink
@@ -522,6 +589,7 @@ proc olecs_csa::build {} {
     set r [mosrow $x0 $y n vss $units {{vss -0.3 0.3}} \
         {ibias pdiode tcdiode pcdiode ncdiode fbias out} {ibias fbias ncdiode}]
     set xmax [expr {max($xmax, [lindex $r 0])}]
+    set follower_east [expr {max($follower_east, [lindex $r 0])}]
     set y [expr {[lindex $r 1] + $gap}]
 
     # regulated cascodes and their boosts
@@ -542,6 +610,7 @@ proc olecs_csa::build {} {
                  {gate_ref 0.85 1.75} {fold_ref 2.15 3.05} {mirror 3.45 4.35}}
     set r [mosrow $x0 $y n vss $units $stripes {gate_ref fold_ref} {gate_out fold_out}]
     set xmax [expr {max($xmax, [lindex $r 0])}]
+    set follower_east [expr {max($follower_east, [lindex $r 0])}]
     set y [expr {[lindex $r 1] + $gap}]
 
     # fold sinks
@@ -554,6 +623,7 @@ proc olecs_csa::build {} {
     set h [expr {$sink_w / 2.0}]
     set stripes [list [list fold_out [expr {0.5 - $h}] [expr {3.5 - $h}]] {vss -1.5 1.5} \
         [list fold_ref [expr {$h - 3.5}] [expr {$h - 0.5}]]]
+    set sink_y $y
     set r [mosrow $x0 $y n vss $units $stripes {} {ibias}]
     set xmax [expr {max($xmax, [lindex $r 0])}]
     set y [expr {[lindex $r 1] + $gap}]
@@ -574,14 +644,16 @@ proc olecs_csa::build {} {
     set xmax [expr {max($xmax, [lindex $r 0])}]
     set y [expr {[lindex $r 1] + $gap + 0.4}]
 
-    # tail source in two halves and its cascode
+    # tail cascode and the tail source in two halves
+    # The cascode sits at the channel end and the tail stripe at the bottom, so that neither
+    # the tail line nor the tcasc rail passes the pbias gates, and vdd runs beside the pbias rail.
     set units {}
-    lappend units [list $pfet $tail_w $tail_l $tail_nf pbias t tail_top s vdd]
-    lappend units [list $pfet $tail_w $tail_l $tail_nf pbias t tail_top s vdd]
     lappend units [list $pfet $tcasc_w $tcasc_l $tcasc_nf tcasc b tail s tail_top]
+    lappend units [list $pfet $tail_w $tail_l $tail_nf pbias t tail_top s vdd]
+    lappend units [list $pfet $tail_w $tail_l $tail_nf pbias t tail_top s vdd]
     set h [expr {min($tail_w, $tcasc_w) / 2.0}]
-    set stripes [list [list vdd [expr {0.5 - $h}] [expr {3.5 - $h}]] {tail_top -1.5 1.5} \
-        [list tail [expr {$h - 3.5}] [expr {$h - 0.5}]]]
+    set stripes [list [list tail [expr {0.5 - $h}] [expr {3.5 - $h}]] {tail_top -1.5 1.5} \
+        [list vdd [expr {$h - 3.5}] [expr {$h - 0.5}]]]
     set r [mosrow $x0 $y p vdd $units $stripes {pbias} {tcasc}]
     set xmax [expr {max($xmax, [lindex $r 0])}]
     set ytop [lindex $r 1]
@@ -589,7 +661,8 @@ proc olecs_csa::build {} {
     # outline
     set xeast [snap [expr {$xmax + 3.0}]]
     set height [snap [expr {$ytop + 3.0 + 4.0}]]
-    rect m3 0 0 $xeast 4.0
+    set rail_top 4.0
+    rect m3 0 0 $xeast $rail_top
     rect m3 0 [expr {$height - 4.0}] $xeast $height
 
     # nets carried by the channel
@@ -597,8 +670,11 @@ proc olecs_csa::build {} {
     foreach ln $lines {
         dict incr count [lindex $ln 0]
     }
+    # The filtered gates and their diodes come next to vdd, so that no line of another net
+    # passes under their tracks.
+    set shielded {pcasc pcdiode pbias pdiode tcasc tcdiode}
     set tracks {}
-    foreach net {vdd vss ibias vref_csa out} {
+    foreach net [list vdd {*}$shielded vss ibias vref_csa out] {
         lappend tracks $net
     }
     foreach ln $lines {
@@ -660,6 +736,108 @@ proc olecs_csa::build {} {
         }
         rect m3 [expr {$tx - 0.3}] $t1 [expr {$tx + 0.3}] $t2
     }
+
+    # n-well under the filtered bias tracks, tied to vdd
+    # Over bare substrate these long tracks coupled to vss, and that pulled the filtered gates
+    # off vdd. Only nets that follow vdd run over the well.
+    set xs [lmap net $shielded {dict get $xtrack $net}]
+    set wx1 [expr {[tcl::mathfunc::min {*}$xs] - 0.4}]
+    set wx2 [expr {[tcl::mathfunc::max {*}$xs] + 0.4}]
+    set wy1 [expr {[tcl::mathfunc::min {*}[lmap net $shielded {dict get $ymin $net}]] - 0.3}]
+    set wy2 [expr {[tcl::mathfunc::max {*}[lmap net $shielded {dict get $ymax $net}]] + 0.3}]
+    rect nwell $wx1 $wy1 $wx2 $wy2
+    foreach ln $lines {
+        lassign $ln net y1 y2
+        if {$net eq "vdd" && $y2 - $y1 >= 1.0 && $y1 > $wy1 + 1.0 && $y2 < $wy2 - 1.0} {
+            welltap [expr {($wx1 + $wx2) / 2.0}] [expr {($y1 + $y2) / 2.0}]
+        }
+    }
+
+    # n-well under the filtered gate lines between the channel and their rows, and under
+    # the filter resistors' level lines
+    foreach ln $lines {
+        lassign $ln net y1 y2
+        if {[lsearch -exact {pbias pcasc tcasc} $net] >= 0 && $y1 > $wy1 + 5.0} {
+            rect nwell [expr {$wx2 - 0.1}] [expr {$y1 - 0.6}] [expr {$x0 + 0.1}] [expr {$y2 + 0.6}]
+        }
+    }
+    rect nwell [expr {$wx2 - 0.1}] [expr {$level_low - 0.2}] $level_east [expr {$ring_bottom - 0.2}]
+
+    # n-well over the channel's top end and above the tail row, where only vdd and pbias run
+    set clear 0
+    foreach net $tracks {
+        if {$net ne "vdd" && [lsearch -exact $shielded $net] < 0} {
+            set clear [expr {max($clear, [dict get $ymax $net] + 0.8)}]
+        }
+    }
+    rect nwell $wx1 $clear [expr {$xmax + 0.25}] [expr {$ytop + 2.5}]
+
+    # pbias filter MIMs east of the bias, load and follower rows
+    set info [device sky130_fd_pr__cap_mim_m3_1 w $filter_size l $filter_size \
+        ccov [ccov $filter_size $mim_strip]]
+    set width [expr {[lindex [dict get $info bbox] 2] - [lindex [dict get $info bbox] 0]}]
+    set pitch [expr {$width + 1.6}]
+    set east [expr {$xeast - 1.7}]
+    set banks {}
+    foreach {west south north} [list [expr {$load_east + 3.0}] [expr {$moscap_top + 0.4}] [expr {$yout - 1.0}] \
+                                     [expr {$follower_east + 3.0}] [expr {$yout + 3.0}] [expr {$sink_y - 1.0}]] {
+        set columns [expr {int(floor(($east - $west - 3.5 - $width) / $pitch)) + 1}]
+        set rows [expr {int(floor(($north - $south - $filter_size - 3.7) / ($filter_size + 2.0))) + 1}]
+        lappend banks [mimbank $west $south $east $columns $rows $filter_size $mim_strip]
+    }
+    lassign $banks lower upper
+    lassign $lower lower_plate lower_bus lower_end
+    lassign $upper upper_plate upper_bus upper_end
+
+    # three more in the east column below the lower bank, on one plate joined to it
+    # They are 0.4 um short, to keep capm 1.34 um from the vss rail and the bank's pads.
+    set sx [expr {$lower_end - 1.2}]
+    set cx1 [expr {$sx - 0.2 - $mim_strip / 2.0}]
+    set column_l [expr {$filter_size - 0.4}]
+    set short [device sky130_fd_pr__cap_mim_m3_1 w $filter_size l $column_l ccov [ccov $filter_size $mim_strip]]
+    set cb [dict get $short mimcap]
+    set column_bottom [expr {$rail_top + 0.4}]
+    set column_rows [expr {int(floor(([lindex $lower_bus 0] - 1.9 - $column_bottom - 1.0 - $column_l) / ($column_l + 1.6))) + 1}]
+    for {set j 0} {$j < $column_rows} {incr j} {
+        set cy1 [expr {$column_bottom + 1.0 + $j * ($column_l + 1.6)}]
+        place [dict get $short def] [expr {$cx1 - [lindex $cb 0]}] [expr {$cy1 - [lindex $cb 1]}]
+    }
+    set column_top [expr {$cy1 + $column_l + 0.5}]
+    rect m3 [expr {$cx1 - 1.0}] $column_bottom $east $column_top
+    rect m3 [expr {$sx + 2.0}] $column_top $east [lindex $lower_plate 1]
+    rect m4 [expr {$cx1 + 0.195}] [expr {$column_bottom + 1.195}] [expr {$cx1 + 0.205 + $mim_strip}] [lindex $lower_bus 1]
+
+    # plates joined across the out line at the east end
+    set px1 [lindex $lower_plate 0]
+    rect m3 [expr {$east - 4.0}] [lindex $lower_plate 3] $east [lindex $upper_plate 1]
+
+    # top plates to the pbias rail of the bias row, on met2 over an n-well, and under the
+    # out line on met1
+    set vx [expr {$px1 - 1.0}]
+    lassign $bias_rail - ry1 ry2 - rxe
+    lassign $lower_bus lb1 lb2
+    lassign $upper_bus ub1 ub2
+    rect m2 [expr {$rxe - 0.1}] $ry1 [expr {$vx + 0.2}] $ry2
+    rect m2 [expr {$vx - 0.2}] $lb1 $lower_end $lb2
+    rect m2 [expr {[lindex $upper_plate 0] + 0.5}] $ub1 $upper_end $ub2
+    rect m2 [expr {$vx - 0.2}] $lb1 [expr {$vx + 0.2}] [expr {$yout - 0.64}]
+    via1 $vx [expr {$yout - 0.9}] [expr {$yout - 0.64}]
+    rect m1 [expr {$vx - 0.15}] [expr {$yout - 0.93}] [expr {$vx + 0.15}] [expr {$yout + 0.93}]
+    via1 $vx [expr {$yout + 0.64}] [expr {$yout + 0.9}]
+    rect m2 [expr {$vx - 0.2}] [expr {$yout + 0.64}] [expr {$vx + 0.2}] $ub2
+    rect nwell [expr {$bias_east - 0.5}] [expr {$ry1 - 0.8}] [expr {$vx + 1.0}] [expr {$ry2 + 1.6}]
+
+    # n-well under the banks and the pbias riser, joined to the filter capacitor row's
+    rect nwell [expr {$px1 - 1.4}] [expr {$moscap_top - 0.5}] [expr {$east + 0.5}] [lindex $upper_plate 1]
+    rect nwell [expr {[lindex $upper_plate 0] - 0.5}] [expr {[lindex $upper_plate 1] - 0.5}] \
+        [expr {$east + 0.5}] [expr {[lindex $upper_plate 3] + 0.5}]
+
+    # bottom plates down to the vdd ring of the filter capacitor row
+    set tx [expr {$px1 + 4.0}]
+    via1 $tx [expr {$moscap_top - 0.335}] [expr {$moscap_top - 0.075}]
+    rect m2 [expr {$tx - 0.3}] [expr {$moscap_top - 0.4}] [expr {$tx + 1.3}] [expr {$moscap_top + 0.05}]
+    rect via2 [expr {$tx + 0.6}] [expr {$moscap_top - 0.35}] [expr {$tx + 1.0}] [expr {$moscap_top - 0.05}]
+    rect m3 [expr {$tx + 0.3}] [expr {$moscap_top - 0.45}] [expr {$tx + 1.3}] [expr {[lindex $lower_plate 1] + 0.1}]
 
     # bias inputs leave through the south edge under the vss rail
     foreach net {vref_csa ibias} {
