@@ -1,6 +1,10 @@
 # OLECS charge injection (olecs_inject) from the kit's device generators
 
+source [file join [file dirname [info script]] paint.tcl]
+
 namespace eval olecs_inject {
+    namespace import ::olecs_paint::*
+
     # strobe buffer
     variable inverter_n_w 0.42
     variable inverter_p_w 0.84
@@ -21,57 +25,6 @@ namespace eval olecs_inject {
 }
 
 # Painting
-
-proc olecs_inject::snap {value} {
-    return [format %.3f [expr {round($value * 200.0) / 200.0}]]
-}
-
-proc olecs_inject::rect {layer x1 y1 x2 y2} {
-    if {$x1 > $x2} {lassign [list $x2 $x1] x1 x2}
-    if {$y1 > $y2} {lassign [list $y2 $y1] y1 y2}
-    box [snap $x1]um [snap $y1]um [snap $x2]um [snap $y2]um
-    paint $layer
-}
-
-proc olecs_inject::hwire {layer y x1 x2 {width 0.3}} {
-    set half [expr {$width / 2.0}]
-    if {$x1 > $x2} {lassign [list $x2 $x1] x1 x2}
-    rect $layer [expr {$x1 - $half}] [expr {$y - $half}] [expr {$x2 + $half}] [expr {$y + $half}]
-}
-
-proc olecs_inject::vwire {layer x y1 y2 {width 0.3}} {
-    set half [expr {$width / 2.0}]
-    if {$y1 > $y2} {lassign [list $y2 $y1] y1 y2}
-    rect $layer [expr {$x - $half}] [expr {$y1 - $half}] [expr {$x + $half}] [expr {$y2 + $half}]
-}
-
-proc olecs_inject::square {layer x y half} {
-    rect $layer [expr {$x - $half}] [expr {$y - $half}] [expr {$x + $half}] [expr {$y + $half}]
-}
-
-proc olecs_inject::via1 {x y} {
-    square metal1 $x $y 0.16
-    square metal2 $x $y 0.16
-    square via1 $x $y 0.13
-}
-
-proc olecs_inject::via2 {x y} {
-    square metal2 $x $y 0.19
-    square metal3 $x $y 0.25
-    square via2 $x $y 0.14
-}
-
-proc olecs_inject::via3 {x y} {
-    square metal3 $x $y 0.25
-    square metal4 $x $y 0.25
-    square via3 $x $y 0.16
-}
-
-proc olecs_inject::label_port {name layer x1 y1 x2 y2} {
-    rect $layer $x1 $y1 $x2 $y2
-    label $name c $layer
-    port make
-}
 
 # Devices from the kit's generators, placed by their own origin
 

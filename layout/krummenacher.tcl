@@ -1,6 +1,10 @@
 # OLECS Krummenacher reset network (olecs_krummenacher) from the kit's device generators
 
+source [file join [file dirname [info script]] paint.tcl]
+
 namespace eval olecs_krummenacher {
+    namespace import ::olecs_paint::*
+
     # pair: one row, common centroid, a1 is the finger with its drain on in
     variable pair_order {a2 b1 b2 a1 a3 b3 b4 a4}
     variable pair_w 0.5
@@ -42,57 +46,6 @@ namespace eval olecs_krummenacher {
 }
 
 # Painting
-
-proc olecs_krummenacher::snap {value} {
-    return [format %.3f [expr {round($value * 200.0) / 200.0}]]
-}
-
-proc olecs_krummenacher::rect {layer x1 y1 x2 y2} {
-    if {$x1 > $x2} {lassign [list $x2 $x1] x1 x2}
-    if {$y1 > $y2} {lassign [list $y2 $y1] y1 y2}
-    box [snap $x1]um [snap $y1]um [snap $x2]um [snap $y2]um
-    paint $layer
-}
-
-proc olecs_krummenacher::hwire {layer y x1 x2 {width 0.3}} {
-    set half [expr {$width / 2.0}]
-    if {$x1 > $x2} {lassign [list $x2 $x1] x1 x2}
-    rect $layer [expr {$x1 - $half}] [expr {$y - $half}] [expr {$x2 + $half}] [expr {$y + $half}]
-}
-
-proc olecs_krummenacher::vwire {layer x y1 y2 {width 0.3}} {
-    set half [expr {$width / 2.0}]
-    if {$y1 > $y2} {lassign [list $y2 $y1] y1 y2}
-    rect $layer [expr {$x - $half}] [expr {$y1 - $half}] [expr {$x + $half}] [expr {$y2 + $half}]
-}
-
-proc olecs_krummenacher::square {layer x y half} {
-    rect $layer [expr {$x - $half}] [expr {$y - $half}] [expr {$x + $half}] [expr {$y + $half}]
-}
-
-proc olecs_krummenacher::via1 {x y} {
-    square metal1 $x $y 0.16
-    square metal2 $x $y 0.16
-    square via1 $x $y 0.13
-}
-
-proc olecs_krummenacher::via2 {x y} {
-    square metal2 $x $y 0.19
-    square metal3 $x $y 0.25
-    square via2 $x $y 0.14
-}
-
-proc olecs_krummenacher::via3 {x y} {
-    square metal3 $x $y 0.25
-    square metal4 $x $y 0.25
-    square via3 $x $y 0.16
-}
-
-proc olecs_krummenacher::label_port {name layer x1 y1 x2 y2} {
-    rect $layer $x1 $y1 $x2 $y2
-    label $name c $layer
-    port make
-}
 
 # Devices from the kit's generators, placed by their own origin
 
