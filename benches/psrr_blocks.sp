@@ -27,8 +27,6 @@ Xcore_csa vdd_csa 0 in_csa csa_out_csa vref_csa_csa vref_krum_csa ibias_csa_csa 
 + strobe_csa vinj_lo_csa vinj_hi_csa olecs_core
 Xshaper_csa quiet_csa 0 csa_out_csa shout_csa vref_sh_csa ibias_sh_csa olecs_shaper
 Xcomparator_csa quiet_csa 0 shout_csa vth_csa hit_csa ibias_cmp_csa olecs_comparator
-Cwire_in_csa in_csa 0 20f
-Cwire_csa_out_csa csa_out_csa 0 40f
 Cshout_csa shout_csa 0 5.04p
 Chit_csa hit_csa 0 25f
 
@@ -73,8 +71,6 @@ Xcore_shaper quiet_shaper 0 in_shaper csa_out_shaper vref_csa_shaper vref_krum_s
 + ibias_krum_shaper strobe_shaper vinj_lo_shaper vinj_hi_shaper olecs_core
 Xshaper vdd_shaper 0 csa_out_shaper shout_shaper vref_sh_shaper ibias_sh_shaper olecs_shaper
 Xcomparator_shaper quiet_shaper 0 shout_shaper vth_shaper hit_shaper ibias_cmp_shaper olecs_comparator
-Cwire_in_shaper in_shaper 0 20f
-Cwire_csa_out_shaper csa_out_shaper 0 40f
 Cshout_shaper shout_shaper 0 5.04p
 Chit_shaper hit_shaper 0 25f
 

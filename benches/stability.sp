@@ -60,8 +60,6 @@ Vbreak_shaper fb_shaper amp_shaper dc 0 ac 0
 Ibreak_shaper 0 fb_shaper dc 0 ac 0
 Xnetwork_shaper csa_out_shaper inn_shaper fb_shaper 0 olecs_shaper_network
 Xcomparator_shaper vdd_shaper 0 fb_shaper vth_shaper hit_shaper ibias_cmp_shaper olecs_comparator
-Cwire_in_shaper in_shaper 0 20f
-Cwire_csa_out_shaper csa_out_shaper 0 40f
 Cshout_shaper fb_shaper 0 5.04p
 Chit_shaper hit_shaper 0 25f
 

@@ -26,7 +26,7 @@ for layer in view.each_layer():
     if any(name in layer.source or name in layer.name for name in hidden):
         layer.visible = False
 
-box = view.box()
+box = view.active_cellview().layout().top_cell().dbbox()
 height = max(1, round(width * box.height() / max(box.width(), 1e-9)))
 view.save_image(png, width, height)
 print(f"layout_png: {png} ({width} x {height})")
