@@ -8,9 +8,9 @@ XMref ibias ibias vss vss sky130_fd_pr__nfet_01v8_lvt w=10 l=6 ad=2.9 as=2.9 pd=
 XMrefp pdiode ibias vss vss sky130_fd_pr__nfet_01v8_lvt w=10 l=6 ad=2.9 as=2.9 pd=20.58 ps=20.58
 XMpdiode pdiode pdiode vdd vdd sky130_fd_pr__pfet_01v8_lvt w=48 l=2 ad=13.92 as=13.92 pd=96.58 ps=96.58
 
-* PMOS gate filter, about 1 MOhm and 36 pF to vdd
+* PMOS gate filter, about 1 MOhm and 84 pF to vdd at tt
 * Every source gated by pbias sits on vdd, and the filter holds their gate-source voltage
-* free of supply ripple. Its time constant is about 36 us. The resistor bodies
+* free of supply ripple. Its time constant is about 84 us. The resistor bodies
 * sit on vdd (n-well under the poly), because their capacitance to vss pulled pbias about
 * 1 mV/V off vdd and put common-mode ripple into the tail. The same holds for the pcasc and
 * tcasc filters.
@@ -20,22 +20,15 @@ XRpb3 pb2 pb3 vdd sky130_fd_pr__res_high_po_0p35 l=250
 XRpb4 pb3 pbias vdd sky130_fd_pr__res_high_po_0p35 l=250
 XCpb1 vdd pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=40 l=20 ad=11.6 as=11.6 pd=80.58 ps=80.58
 XCpb2 vdd pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=40 l=20 ad=11.6 as=11.6 pd=80.58 ps=80.58
-* MIMs in the free area of the layout
+* PMOS capacitors in the free area of the layout
 * Any wiring from pbias to a net that does not follow vdd pulls the gate off vdd by its share
-* of the filter capacitance, so we add 23 pF to dilute what the extraction finds.
-XCpbm1 pbias vdd sky130_fd_pr__cap_mim_m3_1 w=30 l=30
-XCpbm2 pbias vdd sky130_fd_pr__cap_mim_m3_1 w=30 l=30
-XCpbm3 pbias vdd sky130_fd_pr__cap_mim_m3_1 w=30 l=30
-XCpbm4 pbias vdd sky130_fd_pr__cap_mim_m3_1 w=30 l=30
-XCpbm5 pbias vdd sky130_fd_pr__cap_mim_m3_1 w=30 l=30
-XCpbm6 pbias vdd sky130_fd_pr__cap_mim_m3_1 w=30 l=30
-XCpbm7 pbias vdd sky130_fd_pr__cap_mim_m3_1 w=30 l=30
-XCpbm8 pbias vdd sky130_fd_pr__cap_mim_m3_1 w=30 l=30
-XCpbm9 pbias vdd sky130_fd_pr__cap_mim_m3_1 w=30 l=30
-XCpbm10 pbias vdd sky130_fd_pr__cap_mim_m3_1 w=30 l=30
-XCpbm11 pbias vdd sky130_fd_pr__cap_mim_m3_1 w=30 l=29.6
-XCpbm12 pbias vdd sky130_fd_pr__cap_mim_m3_1 w=30 l=29.6
-XCpbm13 pbias vdd sky130_fd_pr__cap_mim_m3_1 w=30 l=29.6
+* of the filter capacitance, so these add about 63 pF at tt to dilute what the extraction
+* finds. Near the tail's Vgs they are only moderately inverted, at about 5 fF/um2.
+XCpbf1 vdd pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=364 l=5 ad=105.56 as=105.56 pd=728.58 ps=728.58
+XCpbf2 vdd pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=208.6 l=5 ad=60.49 as=60.49 pd=417.78 ps=417.78
+XCpbf3 vdd pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=86.2 l=5 ad=25.00 as=25.00 pd=172.98 ps=172.98
+XCpbf4 vdd pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=345.8 l=5 ad=100.28 as=100.28 pd=692.18 ps=692.18
+XCpbf5 vdd pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1395 l=5 ad=404.55 as=404.55 pd=2790.58 ps=2790.58
 
 * follower cascode gate, filtered to vss
 XMcnsrc ncdiode pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=14 l=2 ad=2.9 as=2.9 pd=20.58 ps=20.58

@@ -410,38 +410,65 @@ proc olecs_csa::welltap {x y} {
     via1 $x [expr {$y - 0.13}] [expr {$y + 0.13}]
 }
 
-# MIM bank on one met3 bottom plate from x1 to x2, columns x rows of size square
-# Each column's top contact strip runs down past the plate to a met3 pad and onto a met2
-# bus under the plate's south edge. The top plates carry no other met4, because Magic
-# couples every met4 edge to the substrate even over a met3 plate.
-# Returns the plate {x1 y1 x2 y2}, the bus {y1 y2} and the east end of the pads.
-proc olecs_csa::mimbank {x1 y1 x2 columns rows size strip} {
-    set info [device sky130_fd_pr__cap_mim_m3_1 w $size l $size ccov [ccov $size $strip]]
-    set bb [dict get $info bbox]
-    set cb [dict get $info mimcap]
-    set width [expr {[lindex $bb 2] - [lindex $bb 0]}]
-    set pitchx [expr {$width + 1.6}]
-    set pitchy [expr {$size + 2.0}]
-    set bus1 [expr {$y1 + 0.6}]
-    set bus2 [expr {$y1 + 1.0}]
-    set plate1 [expr {$y1 + 2.2}]
-    set first [expr {$x2 - 0.3 - ($columns - 1) * $pitchx - $width + 0.2}]
-    for {set i 0} {$i < $columns} {incr i} {
-        set cx1 [expr {$first + $i * $pitchx}]
-        for {set j 0} {$j < $rows} {incr j} {
-            set cy1 [expr {$plate1 + 1.0 + $j * $pitchy}]
-            place [dict get $info def] [expr {$cx1 - [lindex $cb 0]}] [expr {$cy1 - [lindex $cb 1]}]
+# PMOS filter capacitors filling a box, rows of one many-fingered device each
+# Rails and stripes run across the whole row, so that the caller's met3 trunks can drop onto
+# any of them. Returns the rail and stripe centres by net, the summed width, and the east
+# edge and top of the rows.
+proc olecs_csa::capbank {x1 y1 x2 y2 l} {
+    variable lines
+    set pfet sky130_fd_pr__pfet_01v8_lvt
+    set gap 1.0
+
+    # rows as wide as fits, under 26 um so that no diffusion is 15 um from the ring's taps
+    set best 0
+    for {set n 1} {$n <= 4} {incr n} {
+        set fit [expr {min(26.0, floor((($y2 - $y1 - ($n - 1) * $gap) / $n - 3.62) * 20) / 20.0)}]
+        if {$n * $fit > $best} {
+            set best [expr {$n * $fit}]
+            set rows $n
+            set w $fit
         }
-        set top [expr {$cy1 + $size - 0.195}]
-        set sx [expr {$cx1 + 0.2 + $strip / 2.0}]
-        rect m4 [expr {$cx1 + 0.195}] [expr {$y1 + 0.45}] [expr {$cx1 + 0.205 + $strip}] $top
-        rect m3 [expr {$sx - 0.35}] [expr {$y1 + 0.45}] [expr {$sx + 1.2}] [expr {$y1 + 1.15}]
-        rect via3 [expr {$sx - 0.25}] [expr {$y1 + 0.55}] [expr {$sx + 0.25}] [expr {$y1 + 1.05}]
-        rect via2 [expr {$sx + 0.55}] [expr {$y1 + 0.65}] [expr {$sx + 0.95}] [expr {$y1 + 0.95}]
     }
-    set y2 [expr {$cy1 + $size + 0.5}]
-    rect m3 $x1 $plate1 $x2 $y2
-    return [list [list $x1 $plate1 $x2 $y2] [list $bus1 $bus2] [expr {$sx + 1.2}]]
+    set one [device $pfet w $w l $l nf 1 guard 0 topc 1 botc 0]
+    set bb [dict get $one bbox]
+    set nf [expr {int(floor(($x2 - $x1 - 2.82 - ([lindex $bb 2] - [lindex $bb 0])) / ($l + 0.29))) + 1}]
+    set centres [dict create]
+    set y $y1
+    for {set k 0} {$k < $rows} {incr k} {
+        set first [llength $lines]
+        set r [mosrow $x1 $y p vdd [list [list $pfet $w $l $nf pbias t vdd s vdd]] {{vdd -1.5 1.5}} {pbias} {}]
+        set east [lindex $r 0]
+        foreach ln [lrange $lines $first end] {
+            lassign $ln net ya yb
+            if {$net eq "pbias"} {
+                rect m2 $x1 $ya [expr {$east - 0.8}] $yb
+            } else {
+                rect m2 $x1 $ya $east $yb
+            }
+            if {$net eq "pbias" || $yb - $ya > 1.0} {
+                dict lappend centres $net [expr {($ya + $yb) / 2.0}]
+            }
+        }
+        set lines [lrange $lines 0 [expr {$first - 1}]]
+
+        # vdd over the ring's top side, joined to the stripe and the ring line on the east side
+        # The gate rail then sees vdd on met2 at both sides, and nothing of the rows around.
+        set ytop [lindex $r 1]
+        rect m2 $x1 [expr {$ytop - 0.38}] $east [expr {$ytop - 0.03}]
+        rect m2 [expr {$east - 0.41}] [expr {$y + 0.03}] $east [expr {$ytop - 0.03}]
+        set y [expr {[lindex $r 1] + $gap}]
+    }
+    set top [expr {$y - $gap}]
+    rect nwell [expr {$x1 - 0.25}] [expr {$y1 - 0.25}] [expr {$east + 0.25}] [expr {$top + 0.25}]
+    return [list $centres [expr {$nf * $w * $rows}] $east $top]
+}
+
+# met3 trunk at x from ya to yb, with vias onto the given rail or stripe centres
+proc olecs_csa::trunk {x ya yb rails half} {
+    rect m3 [expr {$x - 0.3}] $ya [expr {$x + 0.3}] $yb
+    foreach yc $rails {
+        rect via2 [expr {$x - 0.2}] [expr {$yc - $half}] [expr {$x + 0.2}] [expr {$yc + $half}]
+    }
 }
 
 proc olecs_csa::build {} {
@@ -481,7 +508,7 @@ proc olecs_csa::build {} {
     set moscap_w 20;   set moscap_l 20;   set moscap_nf 2
     set res_segments 40; set res_seglength 25
     set comp_size 19.93; set trim_size 15; set mim_strip 1.6
-    set filter_size 30
+    set filter_l 5
 
     set pfet sky130_fd_pr__pfet_01v8_lvt
     set nlvt sky130_fd_pr__nfet_01v8_lvt
@@ -500,12 +527,14 @@ proc olecs_csa::build {} {
     lappend caps [list fold_ref vdd $trim_size]
     set r [mimrow $x0 $y $caps {high vss fold_ref vdd} $mim_strip]
     set xmax [lindex $r 0]
+    set mim_east [lindex $r 0]
     set y [expr {[lindex $r 1] + $gap}]
 
     # bias filter resistors
     # The tcasc chain is turned end for end and its level line sits between pcasc and tcdiode,
     # away from ncdiode, which follows vss.
     set chains {{pdiode pbias vdd} {pcdiode pcasc vdd} {tcasc tcdiode vdd} {ncdiode ncasc vss}}
+    set res_y $y
     set r [resrow $x0 $y $chains $res_segments $res_seglength \
         {pdiode pbias pcdiode pcasc tcasc tcdiode ncdiode ncasc vdd vss}]
     set xmax [expr {max($xmax, [lindex $r 0])}]
@@ -513,6 +542,7 @@ proc olecs_csa::build {} {
     foreach ring [lindex $r 2] {
         lassign $ring well - ring_bottom ring_east
         if {$well eq "vdd"} {set level_east [expr {$ring_east + 0.25}]}
+        set res_east $ring_east
     }
     set y [expr {[lindex $r 1] + $gap}]
 
@@ -521,8 +551,10 @@ proc olecs_csa::build {} {
     foreach g {pbias pbias pcasc tcasc} {
         lappend units [list $pfet $moscap_w $moscap_l $moscap_nf $g t vdd s vdd]
     }
+    set moscap_y $y
     set r [mosrow $x0 $y p vdd $units {{vdd -1.5 1.5}} {pbias pcasc tcasc} {}]
     set xmax [expr {max($xmax, [lindex $r 0])}]
+    set moscap_east [lindex $r 0]
     set moscap_top [lindex $r 1]
     set y [expr {[lindex $r 1] + $gap}]
 
@@ -772,72 +804,61 @@ proc olecs_csa::build {} {
     }
     rect nwell $wx1 $clear [expr {$xmax + 0.25}] [expr {$ytop + 2.5}]
 
-    # pbias filter MIMs east of the bias, load and follower rows
-    set info [device sky130_fd_pr__cap_mim_m3_1 w $filter_size l $filter_size \
-        ccov [ccov $filter_size $mim_strip]]
-    set width [expr {[lindex [dict get $info bbox] 2] - [lindex [dict get $info bbox] 0]}]
-    set pitch [expr {$width + 1.6}]
+    # pbias filter capacitors in the free area east of the rows
+    # Thin-oxide PMOS at the tail's Vgs gives about two and a half times a MIM's capacitance
+    # per area and needs no met4, whose strips Magic couples to the substrate.
     set east [expr {$xeast - 1.7}]
-    set banks {}
-    foreach {west south north} [list [expr {$load_east + 3.0}] [expr {$moscap_top + 0.4}] [expr {$yout - 1.0}] \
-                                     [expr {$follower_east + 3.0}] [expr {$yout + 3.0}] [expr {$sink_y - 1.0}]] {
-        set columns [expr {int(floor(($east - $west - 3.5 - $width) / $pitch)) + 1}]
-        set rows [expr {int(floor(($north - $south - $filter_size - 3.7) / ($filter_size + 2.0))) + 1}]
-        lappend banks [mimbank $west $south $east $columns $rows $filter_size $mim_strip]
+    set px1 [expr {$load_east + 3.0}]
+    set c1x [expr {$res_east + 1.5}]
+    set c2x [expr {$moscap_east + 1.0}]
+    set banks [dict create]
+    foreach {name x1 y1 x2 y2} [list \
+        south [expr {$mim_east + 0.5}] [expr {$rail_top + 0.4}] $east [expr {$res_y - 0.3}] \
+        c1 $c1x [expr {$res_y + 0.7}] $east [expr {$moscap_y - 1.0}] \
+        c2 $c2x $moscap_y $east $moscap_top \
+        lower $px1 [expr {$moscap_top + 0.4}] $east [expr {$yout - 1.0}] \
+        upper [expr {$follower_east + 3.0}] [expr {$yout + 3.0}] $east [expr {$sink_y - 1.0}]] {
+        dict set banks $name [capbank $x1 $y1 $x2 $y2 $filter_l]
+        puts [format "filter bank %s: W = %.2f um, L = %g um" $name [lindex [dict get $banks $name] 1] $filter_l]
     }
-    lassign $banks lower upper
-    lassign $lower lower_plate lower_bus lower_end
-    lassign $upper upper_plate upper_bus upper_end
-
-    # three more in the east column below the lower bank, on one plate joined to it
-    # They are 0.4 um short, to keep capm 1.34 um from the vss rail and the bank's pads.
-    set sx [expr {$lower_end - 1.2}]
-    set cx1 [expr {$sx - 0.2 - $mim_strip / 2.0}]
-    set column_l [expr {$filter_size - 0.4}]
-    set short [device sky130_fd_pr__cap_mim_m3_1 w $filter_size l $column_l ccov [ccov $filter_size $mim_strip]]
-    set cb [dict get $short mimcap]
-    set column_bottom [expr {$rail_top + 0.4}]
-    set column_rows [expr {int(floor(([lindex $lower_bus 0] - 1.9 - $column_bottom - 1.0 - $column_l) / ($column_l + 1.6))) + 1}]
-    for {set j 0} {$j < $column_rows} {incr j} {
-        set cy1 [expr {$column_bottom + 1.0 + $j * ($column_l + 1.6)}]
-        place [dict get $short def] [expr {$cx1 - [lindex $cb 0]}] [expr {$cy1 - [lindex $cb 1]}]
+    foreach name {south c1 c2 lower upper} {
+        lassign [dict get $banks $name] centres($name) - reach($name) top($name)
     }
-    set column_top [expr {$cy1 + $column_l + 0.5}]
-    rect m3 [expr {$cx1 - 1.0}] $column_bottom $east $column_top
-    rect m3 [expr {$sx + 2.0}] $column_top $east [lindex $lower_plate 1]
-    rect m4 [expr {$cx1 + 0.195}] [expr {$column_bottom + 1.195}] [expr {$cx1 + 0.205 + $mim_strip}] [lindex $lower_bus 1]
 
-    # plates joined across the out line at the east end
-    set px1 [lindex $lower_plate 0]
-    rect m3 [expr {$east - 4.0}] [lindex $lower_plate 3] $east [lindex $upper_plate 1]
+    # n-well bridges, so that the banks share one well with the filter capacitor row
+    rect nwell [expr {$c1x - 0.25}] $top(south) [expr {$east + 0.25}] [expr {$res_y + 0.7}]
+    rect nwell [expr {$c1x - 0.25}] $top(c1) [expr {$east + 0.25}] $moscap_y
+    rect nwell $moscap_east $moscap_y $c2x $moscap_top
+    rect nwell [expr {$px1 - 1.4}] [expr {$moscap_top - 0.5}] [expr {$east + 0.25}] [expr {$yout + 3.0}]
 
-    # top plates to the pbias rail of the bias row, on met2 over an n-well, and under the
-    # out line on met1
+    # pbias from the bias row's rail, up across the out line into the lower and upper banks
     set vx [expr {$px1 - 1.0}]
     lassign $bias_rail - ry1 ry2 - rxe
-    lassign $lower_bus lb1 lb2
-    lassign $upper_bus ub1 ub2
     rect m2 [expr {$rxe - 0.1}] $ry1 [expr {$vx + 0.2}] $ry2
-    rect m2 [expr {$vx - 0.2}] $lb1 $lower_end $lb2
-    rect m2 [expr {[lindex $upper_plate 0] + 0.5}] $ub1 $upper_end $ub2
-    rect m2 [expr {$vx - 0.2}] $lb1 [expr {$vx + 0.2}] [expr {$yout - 0.64}]
-    via1 $vx [expr {$yout - 0.9}] [expr {$yout - 0.64}]
-    rect m1 [expr {$vx - 0.15}] [expr {$yout - 0.93}] [expr {$vx + 0.15}] [expr {$yout + 0.93}]
-    via1 $vx [expr {$yout + 0.64}] [expr {$yout + 0.9}]
-    rect m2 [expr {$vx - 0.2}] [expr {$yout + 0.64}] [expr {$vx + 0.2}] $ub2
     rect nwell [expr {$bias_east - 0.5}] [expr {$ry1 - 0.8}] [expr {$vx + 1.0}] [expr {$ry2 + 1.6}]
+    set lower_rail [lindex [dict get $centres(lower) pbias] 0]
+    rect m2 [expr {$vx - 0.3}] [expr {$lower_rail - 0.2}] $px1 [expr {$lower_rail + 0.2}]
+    set rails [list [expr {($ry1 + $ry2) / 2.0}] $lower_rail {*}[dict get $centres(upper) pbias]]
+    trunk $vx [expr {$ry1 - 0.1}] [expr {[lindex $rails end] + 0.3}] $rails 0.15
 
-    # n-well under the banks and the pbias riser, joined to the filter capacitor row's
-    rect nwell [expr {$px1 - 1.4}] [expr {$moscap_top - 0.5}] [expr {$east + 0.5}] [lindex $upper_plate 1]
-    rect nwell [expr {[lindex $upper_plate 0] - 0.5}] [expr {[lindex $upper_plate 1] - 0.5}] \
-        [expr {$east + 0.5}] [expr {[lindex $upper_plate 3] + 0.5}]
+    # pbias down from the lower bank to the banks east of the resistors and below them
+    set tx [expr {$c2x + 1.5}]
+    set rails {}
+    foreach name {south c1 c2 lower} {
+        lappend rails {*}[dict get $centres($name) pbias]
+    }
+    trunk $tx [expr {[lindex $rails 0] - 0.3}] [expr {[lindex $rails end] + 0.3}] $rails 0.15
 
-    # bottom plates down to the vdd ring of the filter capacitor row
+    # vdd along the east side, tied to the filter capacitor row's ring through the lower bank
+    set vdd_x [expr {min($reach(south), $reach(c1), $reach(c2), $reach(lower), $reach(upper)) - 1.5}]
+    set stripes {}
+    foreach name {south c1 c2 lower upper} {
+        lappend stripes {*}[dict get $centres($name) vdd]
+    }
+    trunk $vdd_x [expr {[lindex $stripes 0] - 1.5}] [expr {[lindex $stripes end] + 1.5}] $stripes 1.0
     set tx [expr {$px1 + 4.0}]
     via1 $tx [expr {$moscap_top - 0.335}] [expr {$moscap_top - 0.075}]
-    rect m2 [expr {$tx - 0.3}] [expr {$moscap_top - 0.4}] [expr {$tx + 1.3}] [expr {$moscap_top + 0.05}]
-    rect via2 [expr {$tx + 0.6}] [expr {$moscap_top - 0.35}] [expr {$tx + 1.0}] [expr {$moscap_top - 0.05}]
-    rect m3 [expr {$tx + 0.3}] [expr {$moscap_top - 0.45}] [expr {$tx + 1.3}] [expr {[lindex $lower_plate 1] + 0.1}]
+    rect m2 [expr {$tx - 0.3}] [expr {$moscap_top - 0.4}] [expr {$tx + 0.3}] [expr {$moscap_top + 0.78}]
 
     # bias inputs leave through the south edge under the vss rail
     foreach net {vref_csa ibias} {
