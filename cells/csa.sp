@@ -28,7 +28,9 @@ XCpbf1 vdd pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=364 l=5 ad=105.56 as=105.
 XCpbf2 vdd pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=208.6 l=5 ad=60.49 as=60.49 pd=417.78 ps=417.78
 XCpbf3 vdd pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=86.2 l=5 ad=25.00 as=25.00 pd=172.98 ps=172.98
 XCpbf4 vdd pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=345.8 l=5 ad=100.28 as=100.28 pd=692.18 ps=692.18
-XCpbf5 vdd pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1395 l=5 ad=404.55 as=404.55 pd=2790.58 ps=2790.58
+* the largest area in two halves, because the models stop at W = 1010 um
+XCpbf5 vdd pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=697.5 l=5 ad=202.28 as=202.28 pd=1395.58 ps=1395.58
+XCpbf6 vdd pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=697.5 l=5 ad=202.28 as=202.28 pd=1395.58 ps=1395.58
 
 * follower cascode gate, filtered to vss
 XMcnsrc ncdiode pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=14 l=2 ad=2.9 as=2.9 pd=20.58 ps=20.58
