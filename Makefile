@@ -9,7 +9,7 @@ PEX_BENCHES := channel gain leakage noise psrr inject power stability startup
 CROSSINGS := ss_cold_low_rc,ff_hot_low_vdd,ff_hot_low_vdd_high_rc,ss_hot_low_rc
 CROSSING_BENCHES := channel gain leakage noise psrr inject stability csa_break comparator
 CROSSINGS_RUN ?= build/crossings
-CROSSINGS_OPTIONS ?= --schematic
+CROSSINGS_OPTIONS ?=
 CORES ?= 2
 
 .PHONY: typ corners mc optable results layout layout_png pex crossings test unit signoff clean
@@ -59,7 +59,7 @@ pex: layout
 
 # the block benches once at the crossings of the specification's ranges, outside CI
 # A missed row still writes doc/crossings.rst and then fails the target. The core is simulated
-# as its schematic, because make pex compares the drawn one; CROSSINGS_OPTIONS= takes it extracted.
+# extracted; CROSSINGS_OPTIONS=--schematic takes its schematic instead.
 crossings:
 	status=0; \
 	signoff sim crossings/olecs.toml $(CROSSING_BENCHES) --corner $(CROSSINGS) --samples 0 $(CROSSINGS_OPTIONS) -j $(CORES) --out $(CROSSINGS_RUN)/channel || status=$$?; \

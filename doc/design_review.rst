@@ -40,8 +40,9 @@ Findings on the plan
      - Each path is budgeted at -39 dB at shout, bench currents enter NMOS diodes, the
        Krummenacher tail gate is filtered to vdd, the pair n-wells sit on their common sources.
      - The psrr bench (detector attached, vdet filtered) at every corner, with the csa_out
-       share printed beside it, and over 16 mismatch samples. Separate block benches for the
-       CSA, the Krummenacher tail current and the op-amp are not written yet (pending).
+       share printed beside it, and over 16 mismatch samples. The psrr_blocks bench prints the
+       CSA's input-referred ripple, the Krummenacher network's ripple current and the op-amp's
+       own rejection at 100 kHz (doc/notes/supply_rejection.md).
    * - R4
      - With the peak set to 1 us at tt, the kit's Cf spread (180 to 234 fF) and the peaking-time
        spread take ss_cold down to about 14 mV/fC.
@@ -130,6 +131,92 @@ Findings of a second reading
      - Moderate
      - The CSA tail is cascoded and its gate is filtered to vdd, and both NMOS cascodes are
        regulated, so little tail ripple is left for an imbalance to convert. An earlier version
-       with 32 dB nominal gave 29.4 dB in one of 16 samples; the present one gives 34.9 to
-       50.0 dB over the samples (signoff run of commit 7a28572).
+       with 32 dB nominal gave 29.4 dB in one of 16 samples; signoff sim of the schematic of commit 571793b
+       gives 36.1 to 50.1 dB over the samples. On the extracted core 12 of the 16 samples miss
+       (finding E1).
      - Own row supply_rejection_mismatch: the psrr bench over 16 fixed-seed mismatch samples.
+
+Findings on the first channel
+-----------------------------
+
+The netlists, the operating-point table and the channel's waveforms at tt, ss_cold and ff_hot
+of the first whole channel were read before the core was drawn. The rows from E1 on were
+found by the first extraction of the drawn core.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 28 28
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - F1
+     - The fold mirror loads (XMload_out, XMload_ref) kept only 26 mV of saturation margin at
+       ss_cold, the least of every analog device, and the crossings of the supply and
+       temperature ranges could take it away.
+     - Moderate
+     - The pcasc diode is a 0.42/1.05 lvt device, whose Vsg moves more over the corners than
+       the cascodes', and the PMOS cascodes are 160/1.2. The loads keep 102 to 162 mV at the
+       five corners and 132 mV at ff, 1.62 V and 85 C (doc/notes/csa.md, "Mirror loads").
+     - ``make optable`` (doc/operating_points.rst) and ``make crossings`` (doc/crossings.rst).
+   * - F2
+     - ENC was 801 e at tt and 903 e at ff_hot on the schematic, 10% inside the limit, and the
+       binding row is judged on the extracted core, whose input net adds capacitance.
+     - Moderate
+     - One pass at the stretch row was taken and not kept: the best candidate bought 31 e at
+       ff_hot for 5 deg of CSA phase margin (doc/notes/enc_pass.md). On the extracted core
+       ENC is at most 907 e (ff_hot).
+     - The enc row on the extracted core at every corner, and at the crossings.
+   * - F3
+     - The stability bench rebuilt the core from its schematic parts and broke the loop
+       inside it, so it could never see the drawn core.
+     - Serious
+     - The CSA loop is taken from the core's ports: a test current into in and the
+       transimpedance to csa_out give H = T/(1+T) with the PDK's Cf at that corner
+       (benches/lib/transimpedance.sp). The break inside the schematic core stays as a
+       cross-check.
+     - The csa_phase_margin row on the extracted core, the own row csa_phase_margin_break,
+       and the known-answer tests of the transimpedance measure (tests/test_measures.py).
+   * - F4
+     - On the schematic the strobe's own charge was 0.00003 fC, because nothing coupled the
+       strobe wiring to csa_in, so the figure said nothing about the drawn core.
+     - Moderate
+     - The strobe, select and plate wiring stays off the in net, with a vss shield between
+       Cinj and the switches (doc/notes/layout.md).
+     - The inject bench prints q_parasitic_fc on the extracted core; the figure is in the
+       README.
+   * - F5
+     - The start-up bench counts two or three hits in the first millisecond after vdd rises,
+       while the bias filters settle.
+     - Minor
+     - None in the circuit. The start-up bench prints powerup_hits and the time of the last
+       one, and the README's pin notes tell the tester to wait for the filters.
+     - The startup_hit row, and the figures printed beside it.
+   * - F6
+     - The corners were judged only at the five corners of the lock, never at the crossings
+       of the supply, temperature and passive ranges.
+     - Moderate
+     - ``make crossings`` runs the block benches at ss with low passives at -40 C and 85 C,
+       and at ff at 1.62 V and 85 C with low and with high passives.
+     - doc/crossings.rst, written by the target.
+   * - E1
+     - On the first extraction the supply rejection at 100 kHz fell from 40.2 to 13.0 dB at
+       tt. The Krummenacher tail gate had 107 fF to vss through the n-well of its PMOS filter
+       capacitors, and the CSA's pbias about 60 fF to quiet nets through its wiring, against
+       filters of 5.5 and 13 pF.
+     - Serious
+     - The Krummenacher filter is on MIM to vdd, pbias has 84 pF of filter in all and its
+       tracks run over vdd wells. Three attempts are recorded in doc/notes/layout.md. The row
+       is not met on the extracted core (27.7 dB at ff_hot, 29.8 dB at tt, signoff run of
+       commit 9201074) and stands in signoff/pending with its best figure.
+     - The supply_rejection row and the own row supply_rejection_mismatch on the extracted
+       core.
+   * - E2
+     - On the first extraction the injection match was +5.4% at tt, because the extraction
+       counts met4 over each MIM against its bottom plate on top of the MIM itself.
+     - Moderate
+     - Every MIM of the core has a narrow top contact strip, which leaves the capacitor as
+       it is and shrinks the counted surplus (doc/notes/layout.md).
+     - The injection_match rows on the extracted core, at every corner and over mismatch.

@@ -12,6 +12,13 @@ sinks up to 50 nA of detector leakage. A CR-RC² shaper around a two-stage Mille
 continuous-time comparator with about 18 mV of hysteresis follow. Bias currents, reference
 voltages and the threshold come from the MCU side.
 
+The core (the CSA with its Krummenacher network, Cf and the injection circuit) is drawn in Magic
+from the PDK's device generators by the scripts in layout/, and every channel bench simulates its
+extracted netlist. The shaper and the comparator stay schematic, with estimated wire loads between
+the blocks.
+
+![Core layout, 362 x 301 um](doc/olecs_core_layout.png)
+
 ```
  vdet (filtered)                          strobe ──► inject ──┐
       │                                                       │ Cinj 53 fF
@@ -24,52 +31,63 @@ voltages and the threshold come from the MCU side.
 ## Results
 
 <!-- results -->
-Figures from signoff run of commit e9f3231. Every figure comes from the schematic with estimated wire loads; none is from an extracted layout yet.
+Figures from signoff run of commit 9201074-dirty. The netlist column says whether a row's figures come from the extracted core or from the schematic with estimated wire loads; the shaper and the comparator are schematic in both.
 
-| Row | Limit | At tt | Worst | Where | Status |
-|---|---|---|---|---|---|
-| One hit for 5 fC through the diode model with 5 nA leakage, typical (hit_typical) | exactly 1 | 1 | 1 | tt | met on the schematic |
-| One hit for 5 fC through the diode model with 5 nA leakage, every corner (hit_corners) | exactly 1 | 1 | 1 | tt | met on the schematic |
-| One hit for 5 fC, fixed-seed mismatch samples at typical (hit_mismatch) | exactly 1 | 1 | 1 | tt sample 1 | met on the schematic |
-| Hits counted by the sequencer for four strobes at 20 fC (testmode_hits) | exactly 4 | not measured |  |  | not measured |
-| Charge gain for 1 to 20 fC (extracted core) (charge_gain) | 15 to 25 mV/fC | 19.78 to 20.1 | 23.672 mV/fC | ff_hot | met on the schematic |
-| ENC with 20 pF and 5 nA at 1 us peaking (.noise estimate, extracted core) (enc) | at most 1000 e- | 801.3 | 902.94 e- | ff_hot | met on the schematic |
-| Gain change from 0 to 50 nA of detector leakage (leakage_gain_change) | at most 15 % | 2.362 | 3.0457 % | ss_cold | met on the schematic |
-| VDD to shaper output rejection at 100 kHz (supply_rejection) | at least 30 dB | 40.05 | 33.769 dB | ff_cold | met on the schematic |
-| Gain through injection against gain through the diode model (injection_match) | -3 to 3 % | -0.04725 | -0.1715 % | ss_hot | met on the schematic |
-| Gain through injection against the diode model, fixed-seed mismatch samples at typical (injection_match_mismatch) | -3 to 3 % | -0.2155 to 0.2303 | 0.23033 % | tt sample 6 | met on the schematic |
-| Supply power, bench bias currents included (supply_power) | at most 2.2 mW | 1.767 | 1.7667 mW | tt | met on the schematic |
-| Model peak amplitude against the transistors for 5 fC (model_agreement) | -5 to 5 % | not measured |  |  | not measured |
-| ENC at most 600 electrons at typical (enc_stretch) | at most 600 e- | 801.3 | 801.34 e- | tt | missed on the schematic (stretch) |
-| VDD to shaper output rejection at 100 kHz, stretch (supply_rejection_stretch) | at least 40 dB | 40.05 | 33.769 dB | ff_cold | missed on the schematic (stretch) |
-| CSA loop phase margin, detector attached and detached (csa_phase_margin) | at least 45 deg | 60.04 to 81.12 | 56.785 deg | ss_cold | met on the schematic |
-| Shaper op-amp loop phase margin (shaper_phase_margin) | at least 45 deg | 66.12 | 62.086 deg | ff_hot | met on the schematic |
-| One hit for 5 fC after VDD ramps up from zero (startup_hit) | exactly 1 | 1 | 1 | tt | met on the schematic |
-| Self-checking sequencer bench failures (sequencer_bench) | exactly 0 | not measured |  |  | not measured |
-| Outputs unknown after reset (sequencer_reset) | exactly 0 | not measured |  |  | not measured |
-| Detailed-route violations of the sequencer (sequencer_route) | exactly 0 | not measured |  |  | not measured |
-| Worst setup slack at slow and fast corners (sequencer_setup_slack) | at least 0 ns | not measured |  |  | not measured |
-| Worst hold slack at slow and fast corners (sequencer_hold_slack) | at least 0 ns | not measured |  |  | not measured |
-| One hit for 20 fC through the diode model with no leakage (hit_20fc_no_leakage) | exactly 1 | 1 | 1 | tt | met on the schematic |
-| One hit for 20 fC through the diode model with 50 nA of leakage (hit_20fc_full_leakage) | exactly 1 | 1 | 1 | tt | met on the schematic |
-| VDD to shaper output rejection at 100 kHz, fixed-seed mismatch samples at typical (supply_rejection_mismatch) | at least 30 dB | 34.87 to 50.04 | 34.874 dB | tt sample 7 | met on the schematic |
-| Comparator hysteresis, at least four times the noise at shout (comparator_hysteresis) | at least 14.8 mV | 18.97 | 16.876 mV | ff_cold | met on the schematic |
-| Comparator delay at 10 mV of overdrive (comparator_delay) | at most 200 ns | 134.6 | 145.3 ns | ss_hot | met on the schematic |
+| Row | Limit | At tt | Worst | Where | Status | Netlist |
+|---|---|---|---|---|---|---|
+| One hit for 5 fC through the diode model with 5 nA leakage, typical (hit_typical) | exactly 1 | 1 | 1 | tt | met | extracted core |
+| One hit for 5 fC through the diode model with 5 nA leakage, every corner (hit_corners) | exactly 1 | 1 | 1 | tt | met | extracted core |
+| One hit for 5 fC, fixed-seed mismatch samples at typical (hit_mismatch) | exactly 1 | 1 | 1 | tt sample 1 | met | extracted core |
+| Hits counted by the sequencer for four strobes at 20 fC (testmode_hits) | exactly 4 | not measured |  |  | not measured |  |
+| Charge gain for 1 to 20 fC (extracted core) (charge_gain) | 15 to 25 mV/fC | 19.77 to 20.05 | 23.538 mV/fC | ff_hot | met | extracted core |
+| ENC with 20 pF and 5 nA at 1 us peaking (.noise estimate, extracted core) (enc) | at most 1000 e- | 809 | 906.58 e- | ff_hot | met | extracted core |
+| Gain change from 0 to 50 nA of detector leakage (leakage_gain_change) | at most 15 % | 2.101 | 2.5401 % | ss_cold | met | extracted core |
+| VDD to shaper output rejection at 100 kHz (supply_rejection) | at least 30 dB | 29.8 | 27.678 dB | ff_hot | missed | extracted core |
+| Gain through injection against gain through the diode model (injection_match) | -3 to 3 % | 1.171 | 1.4421 % | ff_hot | met | extracted core |
+| Gain through injection against the diode model, fixed-seed mismatch samples at typical (injection_match_mismatch) | -3 to 3 % | 0.8996 to 1.24 | 1.2402 % | tt sample 11 | met | extracted core |
+| Supply power, bench bias currents included (supply_power) | at most 2.2 mW | 1.764 | 1.7637 mW | tt | met | extracted core |
+| Model peak amplitude against the transistors for 5 fC (model_agreement) | -5 to 5 % | not measured |  |  | not measured |  |
+| ENC at most 600 electrons at typical (enc_stretch) | at most 600 e- | 809 | 808.98 e- | tt | missed (stretch) | extracted core |
+| VDD to shaper output rejection at 100 kHz, stretch (supply_rejection_stretch) | at least 40 dB | 29.8 | 27.678 dB | ff_hot | missed (stretch) | extracted core |
+| CSA loop phase margin, detector attached and detached (csa_phase_margin) | at least 45 deg | 59.98 to 83.9 | 57.838 deg | ss_hot | met | extracted core |
+| Shaper op-amp loop phase margin (shaper_phase_margin) | at least 45 deg | 66.12 | 62.086 deg | ff_hot | met | extracted core |
+| One hit for 5 fC after VDD ramps up from zero (startup_hit) | exactly 1 | 1 | 1 | tt | met | extracted core |
+| Self-checking sequencer bench failures (sequencer_bench) | exactly 0 | not measured |  |  | not measured |  |
+| Outputs unknown after reset (sequencer_reset) | exactly 0 | not measured |  |  | not measured |  |
+| Detailed-route violations of the sequencer (sequencer_route) | exactly 0 | not measured |  |  | not measured |  |
+| Worst setup slack at slow and fast corners (sequencer_setup_slack) | at least 0 ns | not measured |  |  | not measured |  |
+| Worst hold slack at slow and fast corners (sequencer_hold_slack) | at least 0 ns | not measured |  |  | not measured |  |
+| One hit for 20 fC through the diode model with no leakage (hit_20fc_no_leakage) | exactly 1 | 1 | 1 | tt | met | extracted core |
+| One hit for 20 fC through the diode model with 50 nA of leakage (hit_20fc_full_leakage) | exactly 1 | 1 | 1 | tt | met | extracted core |
+| VDD to shaper output rejection at 100 kHz, fixed-seed mismatch samples at typical (supply_rejection_mismatch) | at least 30 dB | 28.34 to 32.71 | 28.338 dB | tt sample 12 | missed | extracted core |
+| Comparator hysteresis, at least four times the noise at shout (comparator_hysteresis) | at least 14.8 mV | 18.97 | 16.876 mV | ff_cold | met | extracted core |
+| Comparator delay at 10 mV of overdrive (comparator_delay) | at most 200 ns | 134.6 | 145.3 ns | ss_hot | met | extracted core |
+| CSA loop phase margin by a break inside the schematic core, detector attached and detached (csa_phase_margin_break) | at least 45 deg | not measured |  |  | not measured |  |
+| Core gain change at csa_out from 0 to 50 nA of detector leakage (core_leakage_gain_change) | at most 15 % | 0.193 | 0.84167 % | ss_hot | met | extracted core |
 <!-- /results -->
 
-Not built yet, and listed in signoff/pending: the drawn and extracted core, the test-mode
-sequencer with its bench and flow, the real-number model, `make scurve`, `make pex`,
-`make datasheet` and the planted faults. The rows that wait for them are not measured.
+Not built yet, and listed in signoff/pending: the test-mode sequencer with its bench and flow, the
+real-number model, `make scurve`, `make datasheet`, and the two planted faults that come with
+them. The rows that wait for them are not measured. The supply rejection at 100 kHz misses the
+specification's 30 dB on the extracted core after three recorded attempts (doc/notes/layout.md)
+and stands in signoff/pending with its best figure.
+
+signoff words every row of this configuration "on the schematic", because the shaper and the
+comparator are schematic. The netlist column above says which rows simulate the extracted core.
 
 ## Use
 
 | Command | What it does |
 |---|---|
 | `make typ` | the channel bench at tt: 5 fC through the detector with 5 nA of leakage must give one hit |
-| `make test` | what CI runs: the project's own tests, `signoff run signoff/olecs.toml` whole, and the list of open items |
+| `make test` | what CI runs: the project's own tests, the core's layout, `signoff run` whole on signoff/olecs.toml and signoff/olecs_core.toml, and the list of open items |
 | `make corners`, `make mc` | the channel bench at the five corners, and over 16 fixed-seed mismatch samples at tt |
 | `make optable` | the operating point of every transistor at tt and ss_cold, written to doc/operating_points.rst |
 | `make results` | a whole sign-off run of the working tree, written into the results table above |
+| `make layout` | the core's GDS from layout/olecs_core.tcl in batch Magic, into build/layout; a Magic error fails it |
+| `make layout_png` | the picture of the core above, from the GDS, by scripts/layout_png.py |
+| `make pex` | `signoff extract` on the core, then the channel benches at the five corners on the schematic and on the extracted core, side by side |
+| `make crossings` | the block benches once at the four crossings of the supply, temperature and passive ranges, written to doc/crossings.rst |
 
 The project needs `signoff`, the sign-off command installed on the design machines, with ngspice
 and the sky130A kit under `$PDK_ROOT`. Its last line is the verdict, and only `SIGNOFF PASS` is
@@ -94,17 +112,24 @@ signoff/pending, which CI prints.
 | hit | digital output | 0 or vdd | high while shout is above vth, with about 18 mV of hysteresis |
 
 The falling strobe edge injects a negative charge whose shaped pulse has a positive opposite
-lobe a few microseconds later, so a tester counts hits only while strobe is high. For about 1 ms after
-vdd comes up the bias filters settle, and hit can pulse during that time (the startup bench
-counts two such pulses at tt, the last at 0.75 ms), so hit is valid only after that.
+lobe a few microseconds later, so a tester counts hits only while strobe is high. The strobe's
+own charge, measured with a zero step on the extracted core, is under 0.001 fC at every corner
+(at most 5.4e-4 fC, at ss_cold, signoff run of commit 9201074), because no strobe wiring couples to in.
+
+For about 1 ms after vdd comes up the bias filters settle, and hit can pulse during that time.
+The startup bench counts three such pulses at tt, the last at 0.78 ms (signoff run of commit 9201074), so hit
+is valid only after that. The tester must wait at least 2 ms after vdd is up before it starts a
+strobe train or counts hits.
 
 ## Layout of the repository
 
 | Folder | Contents |
 |---|---|
-| cells/ | the circuits, one block a file: csa.sp, krummenacher.sp, inject.sp and olecs_core.sp (the core that will be drawn), opamp.sp and shaper.sp, comparator.sp, and olecs.sp, the channel with its estimated wire loads |
+| cells/ | the circuits, one block a file: csa.sp, krummenacher.sp, inject.sp and olecs_core.sp (the drawn core), opamp.sp and shaper.sp, comparator.sp, and olecs.sp, the channel with its estimated wire loads between the blocks |
+| layout/ | the Magic scripts of the core, one for each block and olecs_core.tcl, which places and wires them |
 | benches/ | one ngspice deck for each figure group, with the detector, the bench references and the shared measures in benches/lib |
-| signoff/ | olecs.limits.toml (the locked rows), olecs.toml (cells, benches and the project's own rows) and pending |
-| scripts/ | the operating-point table (make optable) and the README's results table (make results) |
-| tests/ | known-answer tests for every measure that the project computes itself, with their inputs in tests/cases |
-| doc/ | the design review table, the operating points and a note for each design problem met (doc/notes) |
+| signoff/ | olecs.limits.toml and olecs_core.limits.toml (the locked rows), olecs.toml (the channel's cells, benches, own rows and faults), olecs_core.toml (the drawn core, its bench and its layout fault) and pending |
+| crossings/ | the configurations of the four crossings, which CI does not run |
+| scripts/ | the operating-point table (make optable), the README's results table (make results), the crossings table (make crossings), the extracted-against-schematic table (make pex) and the layout picture (make layout_png) |
+| tests/ | known-answer tests for every measure and table that the project computes itself, with their inputs in tests/cases, and the planted faults in tests/faults |
+| doc/ | the design review table, the operating points, the crossings, the layout picture and a note for each design problem met (doc/notes) |

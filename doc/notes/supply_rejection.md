@@ -52,3 +52,5 @@ To find which, we used a trace deck that is not kept in the project. It ran the 
 | tt | 46.6 | 42.1 | 45.2 | 59.3 | over 130 |
 
 At ff_cold the two core bias pins each weigh as much as the three blocks' own paths together, so a miss of the row at the fast cold corner should be looked for there first. At ss_hot the CSA path alone (33.7 dB) is worse than the channel's 36.4 dB, so there the bias pins partly cancel it.
+
+On the drawn core the rejection is set by the wiring of the filtered tail gates rather than by these block paths. The layout note (doc/notes/layout.md) has the extracted figures and the three attempts to recover them.

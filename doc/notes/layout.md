@@ -1,0 +1,58 @@
+# Core layout
+
+The core (olecs_core: the CSA, the Krummenacher network, Cf and the injection circuit) is drawn by the Magic scripts in layout/, one for each block and one for the core. `make layout` runs them in batch Magic with the PDK's magicrc and writes build/layout/olecs_core.gds. Every device comes from the PDK's generators, and the wiring is painted by the scripts. The core script finds each block's ports by their labels, so a block can change size without touching the core script.
+
+## Floorplan
+
+| Block | Cell | Size (um) | Placed at (um) |
+|---|---|---|---|
+| Charge amplifier | olecs_csa | 226.0 x 298.9 | (0, 0) |
+| Krummenacher network | olecs_krummenacher | 112.2 x 141 | (248.7, 137.5) |
+| Injection | olecs_inject | 13.0 x 18.1 | (230.0, 231.9) |
+| Cf, 10 x 10 um MIM | in the core cell | | between the CSA and the injection cell |
+
+The CSA is built in rows. From the bottom up there are the compensation and trim MIMs, the four bias filter resistors (each one snaked res_high_po_0p35 of 1000 um), the PMOS filter capacitors and bias devices, the loads and PMOS cascodes, the native follower row, the NMOS bias devices, the regulated cascodes with their boost devices, the fold sinks, the input pair and, at the top, the tail with its cascode. Nets between rows run on met3 in a channel on the west side. in and out leave on the east edge, next to the Krummenacher network, Cf and Cinj. The pbias filter MIMs fill the lower right of the cell.
+
+## Matching and isolation
+
+- The input pair is one row of 25 um x 2-finger units in ABBA order (ten groups) with a dummy unit at each end, inside one guard ring on one n-well tied to the common source (net tail).
+- The fold sinks, the mirror loads, the PMOS cascodes, the regulated cascodes and their boost and bias devices are interdigitated pairs (ABBA), all in one orientation. Only the input pair has end dummies.
+- The eight Krummenacher fingers sit in one row in the order a2 b1 b2 a1 a3 b3 b4 a4, on one n-well tied to the pair's common source, with the tail beside them. The slow mirror (XMd, XMm and their degeneration snakes) sits between the two halves of Ck.
+- Cf and Cinj are side by side, and both top plates land on one met4 bar that carries in from the CSA to the Krummenacher network. strobe, vinj_hi and vinj_lo enter the injection cell from the north, a met4 vss shield and the NMOS vss rail lie between Cinj and the switches, and no switching line crosses in.
+- The filter resistors whose bodies the schematic puts on vdd (pbias, pcasc, tcasc) sit over n-wells tied to vdd. LVS does not compare resistor bodies, so this is kept by the script alone.
+
+## What the extraction found
+
+The first extraction met every row but two. The charge gain, ENC, the gain change with leakage and both phase margins moved by a few percent at most, and the CSA loop taken from the core's ports agreed with the break inside the schematic core to within about 3 deg. Supply rejection and the injection match did not survive.
+
+### Supply rejection: filtered gates pulled off vdd
+
+The rejection at 100 kHz fell from 40.2 dB on the schematic to 13.0 dB on the extracted core at tt. Deleting every wiring capacitor from a copy of the extracted netlist gave 45.0 dB, so the devices were fine and the wiring was not. Adding the wiring capacitors back one at a time pointed at two nets, the gates of the two tails. Both are filtered to vdd, so that their gate-source voltage carries no supply ripple. Any capacitance from such a gate to a net that does not follow vdd pulls it off the supply by the ratio of that capacitance to the filter's. The tail current then carries ripple, and it reaches csa_in, where it is multiplied by Cin/Cf (about 100).
+
+- The Krummenacher tail gate had 107 fF to vss against its 5.5 pF filter. That was the n-well of the filter capacitors themselves, two PMOS devices in accumulation with their well on the filtered node, against the substrate. Alone it took the rejection to 14.8 dB. The filter is now three MIMs to vdd, and the node has 2.6 fF to other nets.
+- The CSA's pbias had about 60 fF to quiet nets against its 13 pF filter, from the bias wiring (20 fF to vss, 21 fF to the tail node, and several fF each to the boost and bias nodes).
+
+Figures of the channel's psrr bench on the extracted core (signoff sim of the working tree at each step, no mismatch):
+
+| Attempt | Change | tt | ss_hot | ss_cold | ff_hot | ff_cold |
+|---|---|---|---|---|---|---|
+| first extraction | | 13.0 | 14.2 | 12.8 | 12.5 | 13.0 |
+| 1 | Krummenacher filter on MIM; 23.6 pF of MIM added on pbias; bias tracks over vdd wells and beside vdd; narrow MIM contacts | 24.8 | 31.6 | 27.3 | 22.7 | 26.4 |
+| 2 | the ripple trim MIM (15 um a side) swept from 8 to 24 um in the extracted netlist of attempt 1; the best single size, 17 um, is shown and was not drawn | 24.9 | 31.1 | 28.4 | 22.9 | 26.9 |
+| 3 | the pbias MIMs replaced by 2400 um of PMOS capacitor at l = 5 in the same area, 84 pF on pbias in all (45 pF before) | 29.8 | 50.8 | 31.1 | 27.7 | 31.0 |
+
+The 50.8 dB at ss_hot comes from paths of opposite phase cancelling there, and is no margin. Attempt 3 is the design as it stands, and its figures come from the signoff run of commit 9201074. Over 16 mismatch samples at tt it gives 28.3 to 32.7 dB (23.1 to 25.9 dB after attempt 1). The specification's 30 dB is missed at tt and ff_hot and in 12 of the 16 samples, so the row stands in signoff/pending with this best figure.
+
+Where it stands:
+
+- With every wiring capacitor of pbias deleted from the netlist of attempt 1, the rejection would have been 36.2, 33.4, 33.0, 31.8 and 32.0 dB at the five corners, so the rest of the core alone leaves little room at ff_hot.
+- In attempt 3, pbias still has 27.6 fF to vss. About 10 fF of it is the bias wiring, and the rest is what the extraction gives each row of filter capacitors against the substrate (about 6 fF for a 130 um row), even inside its own vdd well. The MIMs of attempt 1 had cost about as much through their met4 strips.
+- Deleting every pbias coupling from the netlist of attempt 3 gives 38.8 dB at tt, so the wiring still costs about 9 dB there.
+
+The next step would change the bias scheme rather than the filter: a tail gate that follows vdd through a low impedance (for example a replica diode on a current that carries no supply ripple) would stop depending on the ratio of its stray capacitance to its filter. That is a new circuit and needs its own review.
+
+### Injection match: MIM plates counted twice
+
+On the first extraction the gain through injection came out 5.4% above the gain through the diode at tt, against a 3% limit. Magic adds met4-to-met3 overlap and fringe capacitance over the area of each MIM on top of the MIM device itself. The generator covers the whole top plate with met4, so Cinj grew by 2.9 fF (5.4%) and Cf by 10.1 fF (4.9%). Physically the top plate lies between that met4 and the met3 bottom plate and is tied to the met4, so this capacitance is counted twice. Every MIM of the core is now drawn with a narrow top contact strip (the generator's ccov parameter), which leaves the capacitor as it was and shrinks the counted surplus to 0.63 fF on Cinj and 1.5 fF on Cf. The injection match is now 0.9 to 1.4% over the corners.
+
+The same extraction counts about 1 fF from each MIM's met4 strip to the substrate, even over the solid met3 plate. That is also shielded in the real structure, and it is part of pbias's capacitance to vss.
