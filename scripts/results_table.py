@@ -33,17 +33,28 @@ def rows(config):
     return [row for data in tables(config) for row in data.get("spec", [])]
 
 
-CORE_INCLUDE = re.compile(r"^\s*\.include\s+\S*cells/(olecs|olecs_core)\.sp\s*$", re.MULTILINE | re.IGNORECASE)
+INCLUDE = re.compile(r"^\s*\.include\s+(\S+)", re.MULTILINE | re.IGNORECASE)
+CORE_INSTANCE = re.compile(r"^x\S*\s.*\s(olecs|olecs_core)\s*$", re.MULTILINE | re.IGNORECASE)
+
+
+def instantiates_core(deck):
+    """Whether a deck, or a bench library it includes, places the channel or the core."""
+    text = Path(deck).read_text()
+    for name in INCLUDE.findall(text):
+        path = Path(deck).parent / name
+        if "cells" not in path.parts and path.exists():
+            text += "\n" + path.read_text()
+    return bool(CORE_INSTANCE.search(re.sub(r"\n\+", " ", text)))
 
 
 def source(config, row, folder):
-    """Which netlist of the core a row's figures come from: its bench's deck must include the
+    """Which netlist of the core a row's figures come from: its bench's deck must place the
     channel or the core, and the run must have simulated the core extracted."""
     bench = row["figure"].split(".")[0]
     decks = [entry.get("deck") for data in tables(config) for entry in data.get("bench", []) if entry["name"] == bench]
     if len(decks) != 1:
         raise SystemExit(f"results_table: bench {bench} of row {row['name']} is not in {config}")
-    if decks[0] is None or not CORE_INCLUDE.search(Path(decks[0]).read_text()):
+    if decks[0] is None or not instantiates_core(decks[0]):
         return "schematic"
     return "extracted core" if (Path(folder) / "netlists" / "olecs_core.spice").exists() else "schematic"
 

@@ -50,8 +50,9 @@ def run(tmp_path):
     (tmp_path / "spec" / "table.md").write_text(TABLE)
     (tmp_path / "spec" / "values.csv").write_text(VALUES)
     (tmp_path / "olecs.toml").write_text(CONFIG.replace("DECKS", str(tmp_path)))
-    (tmp_path / "gain.sp").write_text("* gain\n.include ../cells/olecs.sp\n.end\n")
-    (tmp_path / "noise.sp").write_text("* noise\n.include ../cells/comparator.sp\n.end\n")
+    (tmp_path / "gain.sp").write_text("* gain\n.include ../cells/olecs.sp\n.include harness.sp\n.end\n")
+    (tmp_path / "harness.sp").write_text("* harness\nXdut vdd 0 in shout\n+ strobe olecs\n")
+    (tmp_path / "noise.sp").write_text("* noise\n.include ../cells/olecs.sp\nXcomparator vdd 0 in vth hit olecs_comparator\n.end\n")
     (tmp_path / "netlists").mkdir()
     (tmp_path / "netlists" / "olecs_comparator.schematic.spice").write_text("")
     return tmp_path

@@ -31,7 +31,7 @@ the blocks.
 ## Results
 
 <!-- results -->
-Figures from signoff run of commit 9201074-dirty. The netlist column says whether a row's figures come from the extracted core or from the schematic with estimated wire loads; the shaper and the comparator are schematic in both.
+Figures from signoff run of commit ba87338. The netlist column says whether a row's figures come from the extracted core or from the schematic with estimated wire loads; the shaper and the comparator are schematic in both.
 
 | Row | Limit | At tt | Worst | Where | Status | Netlist |
 |---|---|---|---|---|---|---|
@@ -60,9 +60,9 @@ Figures from signoff run of commit 9201074-dirty. The netlist column says whethe
 | One hit for 20 fC through the diode model with no leakage (hit_20fc_no_leakage) | exactly 1 | 1 | 1 | tt | met | extracted core |
 | One hit for 20 fC through the diode model with 50 nA of leakage (hit_20fc_full_leakage) | exactly 1 | 1 | 1 | tt | met | extracted core |
 | VDD to shaper output rejection at 100 kHz, fixed-seed mismatch samples at typical (supply_rejection_mismatch) | at least 30 dB | 28.34 to 32.71 | 28.338 dB | tt sample 12 | missed | extracted core |
-| Comparator hysteresis, at least four times the noise at shout (comparator_hysteresis) | at least 14.8 mV | 18.97 | 16.876 mV | ff_cold | met | extracted core |
-| Comparator delay at 10 mV of overdrive (comparator_delay) | at most 200 ns | 134.6 | 145.3 ns | ss_hot | met | extracted core |
-| CSA loop phase margin by a break inside the schematic core, detector attached and detached (csa_phase_margin_break) | at least 45 deg | not measured |  |  | not measured |  |
+| Comparator hysteresis, at least four times the noise at shout (comparator_hysteresis) | at least 14.8 mV | 18.97 | 16.876 mV | ff_cold | met | schematic |
+| Comparator delay at 10 mV of overdrive (comparator_delay) | at most 200 ns | 134.6 | 145.3 ns | ss_hot | met | schematic |
+| CSA loop phase margin by a break inside the schematic core, detector attached and detached (csa_phase_margin_break) | at least 45 deg | 61.27 to 81.16 | 58.61 deg | ss_cold | met | schematic |
 | Core gain change at csa_out from 0 to 50 nA of detector leakage (core_leakage_gain_change) | at most 15 % | 0.193 | 0.84167 % | ss_hot | met | extracted core |
 <!-- /results -->
 
