@@ -50,12 +50,14 @@ layout_png: layout
 	klayout -zz -r scripts/layout_png.py -rd gds=build/layout/olecs_core.gds -rd png=doc/olecs_core_layout.png
 
 # the channel benches on the extracted core beside the schematic
+# A missed row still prints the table and then fails the target.
 pex: layout
 	signoff extract $(CORE_CONFIG)
-	signoff sim $(CONFIG) $(PEX_BENCHES) --corner $(CORNERS) --samples 0 --schematic --out build/pex/schematic
-	signoff sim $(CONFIG) $(PEX_BENCHES) --corner $(CORNERS) --samples 0 --out build/pex/extracted
-	$(PYTHON) scripts/pex_table.py build/pex/schematic build/pex/extracted > build/pex/table.md
-	cat build/pex/table.md
+	status=0; \
+	signoff sim $(CONFIG) $(PEX_BENCHES) --corner $(CORNERS) --samples 0 --schematic --out build/pex/schematic || status=$$?; \
+	signoff sim $(CONFIG) $(PEX_BENCHES) --corner $(CORNERS) --samples 0 --out build/pex/extracted || status=$$?; \
+	$(PYTHON) scripts/pex_table.py build/pex/schematic build/pex/extracted > build/pex/table.md || exit $$?; \
+	cat build/pex/table.md; exit $$status
 
 # the block benches once at the crossings of the specification's ranges, outside CI
 # A missed row still writes doc/crossings.rst and then fails the target. The core is simulated
