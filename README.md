@@ -115,7 +115,7 @@ The falling strobe edge injects a negative charge whose shaped pulse has a posit
 lobe a few microseconds later, so a tester counts hits only while strobe is high. The strobe's
 own charge, measured with a zero step on the extracted core, is under 0.001 fC at every corner
 (at most 5.4e-4 fC, at ss_cold, signoff run of commit 9201074), as on the schematic, because the
-extraction finds no capacitance from the strobe, select or plate wiring to in.
+extraction finds no capacitance from the strobe or select wiring to in.
 
 For about 1 ms after vdd comes up the bias filters settle, and hit can pulse during that time.
 The startup bench counts three such pulses at tt, the last at 0.78 ms (signoff run of commit 9201074), so hit
