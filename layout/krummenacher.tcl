@@ -45,8 +45,6 @@ namespace eval olecs_krummenacher {
     variable devices [dict create]
 }
 
-# Painting
-
 # Devices from the kit's generators, placed by their own origin
 
 proc olecs_krummenacher::device {name generator kind x y parameters {orient {}}} {
@@ -56,14 +54,7 @@ proc olecs_krummenacher::device {name generator kind x y parameters {orient {}}}
     set definition [instance list celldef ${name}_new]
     select cell ${name}_new
     delete
-    box [snap $x]um [snap $y]um [snap $x]um [snap $y]um
-    if {$orient eq {}} {
-        getcell $definition child 0 0
-    } else {
-        getcell $definition $orient child 0 0
-    }
-    identify $name
-    select clear
+    place $definition $name $x $y $orient
     dict set devices $name [dict merge [dict create kind $kind x $x y $y nf 1] $parameters]
 }
 

@@ -10,8 +10,6 @@ namespace eval olecs_core {
     variable output build/layout/olecs_core.gds
 }
 
-# Painting
-
 # Block outlines and ports, in the block's own um
 
 proc olecs_core::um {value} {
@@ -48,17 +46,6 @@ proc olecs_core::pin {cell name} {
 proc olecs_core::middle {area axis} {
     lassign $area x1 y1 x2 y2
     return [expr {$axis eq "x" ? ($x1 + $x2) / 2.0 : ($y1 + $y2) / 2.0}]
-}
-
-proc olecs_core::place {cell name x y {orient {}}} {
-    box [snap $x]um [snap $y]um [snap $x]um [snap $y]um
-    if {$orient eq {}} {
-        getcell $cell child 0 0
-    } else {
-        getcell $cell $orient child 0 0
-    }
-    identify $name
-    select clear
 }
 
 proc olecs_core::require {condition message} {

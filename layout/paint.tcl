@@ -1,7 +1,7 @@
 # Painting helpers shared by the core's layout scripts, in um
 
 namespace eval olecs_paint {
-    namespace export snap rect hwire vwire square via1 via2 via3 label_port
+    namespace export snap rect hwire vwire square via1 via2 via3 label_port place
 }
 
 proc olecs_paint::snap {value} {
@@ -53,4 +53,16 @@ proc olecs_paint::label_port {name layer x1 y1 x2 y2} {
     rect $layer $x1 $y1 $x2 $y2
     label $name c $layer
     port make
+}
+
+# one instance of a cell, its origin at x y
+proc olecs_paint::place {cell name x y {orient {}}} {
+    box [snap $x]um [snap $y]um [snap $x]um [snap $y]um
+    if {$orient eq {}} {
+        getcell $cell child 0 0
+    } else {
+        getcell $cell $orient child 0 0
+    }
+    identify $name
+    select clear
 }

@@ -14,7 +14,7 @@ CASES = Path(__file__).parent / "cases" / "pex"
 
 
 def test_figures_are_paired_in_order():
-    lines = pex_table.table(CASES / "schematic", CASES / "extracted").splitlines()
+    lines = pex_table.table(CASES / "schematic", CASES / "layout").splitlines()
     assert lines[2] == "| gain | tt | base | 0.59999 | 0.6 | +0.0% |"
     assert lines[3] == "| gain | tt | gain_mv_fc | 20 | 19 | -5.0% |"
     assert lines[4] == "| gain | tt | gain_mv_fc | 19 | 19.38 | +2.0% |"
@@ -25,14 +25,14 @@ def test_figures_are_paired_in_order():
 
 
 def test_swapped_folders_swap_the_columns():
-    lines = pex_table.table(CASES / "extracted", CASES / "schematic").splitlines()
+    lines = pex_table.table(CASES / "layout", CASES / "schematic").splitlines()
     assert lines[3] == "| gain | tt | gain_mv_fc | 19 | 20 | +5.3% |"
     assert lines[-1] == "Printed on one netlist only: gain tt wiring_ff (schematic only)."
 
 
 def test_a_figure_printed_fewer_times_fails():
     with pytest.raises(SystemExit, match="printed gain_mv_fc 2 times"):
-        pex_table.table(CASES / "schematic", CASES / "extracted_short")
+        pex_table.table(CASES / "schematic", CASES / "layout_short")
 
 
 def test_a_log_without_figures_fails():
