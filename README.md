@@ -89,8 +89,8 @@ comparator are schematic. The netlist column above says which rows simulate the 
 | `make pex` | `signoff extract` on the core, then the channel benches at the five corners on the schematic and on the extracted core, side by side |
 | `make crossings` | the block benches once at the four crossings of the supply, temperature and passive ranges, written to doc/crossings.rst |
 
-The project needs `signoff`, the sign-off command installed on the design machines, with ngspice
-and the sky130A kit under `$PDK_ROOT`. Its last line is the verdict, and only `SIGNOFF PASS` is
+The project needs `signoff`, the sign-off command installed on the design machines, with ngspice,
+Magic, Netgen, KLayout and the sky130A kit under `$PDK_ROOT`. Its last line is the verdict, and only `SIGNOFF PASS` is
 signed off. `SIGNOFF OPEN` means that every failing item is on the list of open items in
 signoff/pending, which CI prints.
 
