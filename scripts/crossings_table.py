@@ -18,17 +18,7 @@ import textwrap
 import tomllib
 from pathlib import Path
 
-
-def rows(config):
-    """[spec row] of a configuration and the files it includes, in order."""
-    found = []
-    path = Path(config)
-    while True:
-        data = tomllib.loads(path.read_text())
-        found = data.get("spec", []) + found
-        if "include" not in data:
-            return found
-        path = Path(data["include"])
+from results_table import rows
 
 
 def corners(config):
