@@ -1,0 +1,79 @@
+#!/usr/bin/env python3
+"""S-curve: 50% points of the transistor channel by bisection of the strobe step, and the model's width."""
+
+import os
+import re
+import subprocess
+import sys
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT / "scripts"))
+import scurve  # noqa: E402
+
+THRESHOLDS_MV = (50, 80)
+STEP_RANGE_MV = (0, 200)
+ROUNDS = 9
+RESOLUTION_MV = 0.5
+
+
+def deck(header, netlist):
+    library = ROOT / "benches" / "lib"
+    lines = [
+        f"* S-curve bisection at {os.environ.get('SIGNOFF_CORNER', 'one corner')}",
+        f".include {header}", f".include {netlist}", f".include {ROOT / 'cells' / 'olecs.sp'}",
+        *(f".include {library / name}" for name in ("detector.sp", "bias.sp", "harness.sp", "measures.sp")),
+        "Vsupply supply 0 {vdd}", "Rsupply supply vdd 1",
+        "Vmim mim 0 dc 0 ac 1", "Xmim mim 0 sky130_fd_pr__cap_mim_m3_1 w=5 l=5",
+        ".param leak_na=5 cdet=20p charge_fc=0 tcharge=2u",
+        ".param step=0 threshold=0.05 strobe_on=1 tstrobe=2u strobe_width=20u",
+        ".control", "set num_threads=1", "save v(hit) v(vdd) i(vmim)",
+        "ac lin 1 100k 100k",
+        "let cinj_ff = abs(imag(i(vmim))) / (2 * 3.14159265358979 * 100k) * 1e15",
+        "print cinj_ff",
+    ]
+    # Values that cross from one simulation to the next are kept in variables,
+    # because each run starts a new plot and leaves the old vectors behind.
+    trial = ["let step_v = $step_mv / 1000", "alterparam step=$&step_v", "reset", "tran 5n 8u 0 20n",
+             "let hits = risingedges(v(hit), v(vdd)[0] / 2)"]
+    low, high = STEP_RANGE_MV
+    for vth in THRESHOLDS_MV:
+        report = f"echo \"trial vth_mv = {vth} step_mv = $step_mv hits = $&hits\""
+        lines += [f"alterparam threshold={vth / 1000}", f"set low = {low}", f"set high = {high}"]
+
+        # both ends first, then the bisection between them
+        for end in (low, high):
+            lines += [f"set step_mv = {end}", *trial, report]
+        lines += [f"repeat {ROUNDS}", "let middle = ($low + $high) / 2", "set step_mv = $&middle", *trial, report,
+                  "if hits > 0", "set high = $step_mv", "else", "set low = $step_mv", "end", "end"]
+    return "\n".join(lines + [".endc", ".end", ""])
+
+
+def run_channel(folder):
+    (folder / "scurve.sp").write_text(deck(os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"]))
+    done = subprocess.run(["ngspice", "-b", "scurve.sp"], cwd=folder, capture_output=True, text=True)
+    log = done.stdout + done.stderr
+    (folder / "scurve.log").write_text(log)
+    if done.returncode or re.search(r"^\s*Error", log, re.M):
+        raise SystemExit(f"scurve: ngspice failed, see {folder / 'scurve.log'}")
+    match = re.search(r"^cinj_ff\s*=\s*([-+0-9.eE]+)\s*$", log, re.M)
+    if not match:
+        raise SystemExit("scurve: no Cinj in the bisection log")
+    return float(match.group(1)), scurve.trials(log)
+
+
+def main():
+    folder = Path(os.environ["SIGNOFF_DIR"])
+    cinj_ff, found = run_channel(folder)
+    steps = [scurve.fifty_percent(found, vth, RESOLUTION_MV) for vth in THRESHOLDS_MV]
+    gain = scurve.tester_gain(THRESHOLDS_MV[0], steps[0], THRESHOLDS_MV[1], steps[1], cinj_ff)
+
+    print(f"cinj_ff = {cinj_ff:.3f}")
+    for vth, step in zip(THRESHOLDS_MV, steps):
+        print(f"step_{vth}mv_mv = {step:.3f}")
+    print(f"threshold_fc = {cinj_ff * steps[0] / 1000:.4f}")
+    print(f"tester_gain_mv_fc = {gain:.3f}")
+
+
+if __name__ == "__main__":
+    main()
