@@ -11,8 +11,9 @@ CROSSING_BENCHES := channel gain leakage noise psrr inject stability csa_break c
 CROSSINGS_RUN ?= build/crossings
 CROSSINGS_OPTIONS ?=
 CORES ?= 2
+TESTMODE_VVP := build/testmode/olecs_testmode.vvp
 
-.PHONY: typ corners mc optable results layout layout_png pex crossings test unit signoff clean
+.PHONY: typ corners mc optable results layout layout_png pex crossings scurve datasheet test unit signoff clean
 
 # 5 fC through the detector with 5 nA of leakage
 typ:
@@ -29,8 +30,13 @@ optable:
 	signoff sim $(CONFIG) optable --corner tt,ss_cold --samples 0 --schematic --out build/optable
 	$(PYTHON) scripts/optable.py --collect build/optable tt,ss_cold "signoff sim of commit $$(git describe --always --dirty)" > doc/operating_points.rst
 
+# the tester and the sequencer for the testmode bench, which a deck cannot compile
+$(TESTMODE_VVP): benches/testmode_tester.sv rtl/olecs_sequencer.sv
+	mkdir -p $(dir $@)
+	iverilog -g2012 -o $@ benches/testmode_tester.sv rtl/olecs_sequencer.sv
+
 # the README's results table from a whole sign-off run of the working tree
-results: layout
+results: layout $(TESTMODE_VVP)
 	signoff run $(CONFIG) --out build/results || true
 	signoff run $(CORE_CONFIG) --out build/results_core || true
 	$(PYTHON) scripts/results_table.py "signoff run of commit $$(git describe --always --dirty)" \
@@ -73,12 +79,12 @@ crossings:
 unit:
 	$(PYTHON) -m pytest -q tests
 
-signoff:
+signoff: $(TESTMODE_VVP)
 	signoff run $(CONFIG)
 
 # what CI runs: own tests, the core's layout, the whole sign-off of both configurations,
 # and what is still open
-test: unit layout
+test: unit layout $(TESTMODE_VVP)
 	status=0; \
 	signoff run $(CONFIG) || status=$$?; \
 	signoff run $(CORE_CONFIG) || status=$$?; \
