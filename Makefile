@@ -76,6 +76,25 @@ crossings:
 	  crossings/olecs.toml $(CROSSINGS_RUN)/channel crossings/olecs_core.toml $(CROSSINGS_RUN)/core --output doc/crossings.rst || exit $$?; \
 	exit $$status
 
+# 50% points by bisection on the transistors and the model's s-curve at the corners, outside CI
+# A failed corner is still written to doc/scurve.md, and then the target fails.
+scurve: layout
+	status=0; \
+	signoff sim $(CONFIG) scurve --corner $(CORNERS) --samples 0 -j $(CORES) --out build/scurve || status=$$?; \
+	$(PYTHON) scripts/scurve_table.py "signoff sim of commit $$(git describe --always --dirty)" build/scurve $(CORNERS) > doc/scurve.md || status=1; \
+	cat doc/scurve.md; exit $$status
+
+# doc/datasheet.md and its plots, from a whole sign-off run, the s-curve and the datasheet's curves
+datasheet: results scurve build/venv/plots
+	signoff sim $(CONFIG) pulse gain noise_cdet --corner $(CORNERS) --samples 0 -j $(CORES) --out build/datasheet
+	build/venv/bin/python scripts/datasheet.py "the runs of commit $$(git describe --always --dirty)" \
+	  build/results build/results_core build/datasheet build/scurve doc/datasheet.md doc/datasheet
+
+build/venv/plots:
+	test -x build/venv/bin/python || python3 -m venv build/venv
+	build/venv/bin/pip install --quiet --disable-pip-version-check matplotlib
+	touch $@
+
 unit:
 	$(PYTHON) -m pytest -q tests
 

@@ -23,7 +23,8 @@ foreach q 1 2 5 10 20
   meas tran top_time max_at v(shout) from=2u to=6u
   let gain_mv_fc = (top - base) * 1000 / $q
   let peaking_time_us = (top_time - 2u) * 1e6
-  print gain_mv_fc peaking_time_us
+  let charge_fc = $q
+  print charge_fc gain_mv_fc peaking_time_us
 end
 .endc
 .end

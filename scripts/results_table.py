@@ -47,16 +47,31 @@ def instantiates_core(deck):
     return bool(CORE_INSTANCE.search(re.sub(r"\n\+", " ", text)))
 
 
+# logic benches, which simulate no netlist of the core
+LOGIC = {"sequencer": "RTL in Icarus", "flow": "routed netlist"}
+
+
 def source(config, row, folder):
     """Which netlist of the core a row's figures come from: its bench's deck must place the
-    channel or the core, and the run must have simulated the core extracted."""
+    channel or the core, and the run must have simulated the core extracted. The model's
+    command bench simulates the cells it lists, and a logic bench none of them."""
     bench = row["figure"].split(".")[0]
-    decks = [entry.get("deck") for data in tables(config) for entry in data.get("bench", []) if entry["name"] == bench]
-    if len(decks) != 1:
+    entries = [entry for data in tables(config) for entry in data.get("bench", []) if entry["name"] == bench]
+    if len(entries) != 1:
         raise SystemExit(f"results_table: bench {bench} of row {row['name']} is not in {config}")
-    if decks[0] is None or not instantiates_core(decks[0]):
+    entry = entries[0]
+    extracted = (Path(folder) / "netlists" / "olecs_core.spice").exists()
+    if "command" in entry:
+        if "no_corners" in entry:
+            if bench not in LOGIC:
+                raise SystemExit(f"results_table: no source is known for the logic bench {bench}")
+            return LOGIC[bench]
+        if "olecs_core" in entry.get("cell", []):
+            return "model beside the extracted core" if extracted else "model beside the schematic"
         return "schematic"
-    return "extracted core" if (Path(folder) / "netlists" / "olecs_core.spice").exists() else "schematic"
+    if not instantiates_core(entry["deck"]):
+        return "schematic"
+    return "extracted core" if extracted else "schematic"
 
 
 def typical(values):

@@ -120,3 +120,35 @@ def test_readme_block_is_replaced_once(tmp_path):
     readme.write_text("# Title without a block\n")
     with pytest.raises(SystemExit):
         results_table.into_readme(readme, "new table")
+
+
+COMMANDS = """
+[[bench]]
+name = "model"
+command = "python3 benches/model.py"
+cell = ["olecs_core", "olecs_shaper"]
+
+[[bench]]
+name = "sequencer"
+command = "bash benches/sequencer.sh"
+no_corners = "logic"
+
+[[bench]]
+name = "other_logic"
+command = "true"
+no_corners = "logic"
+"""
+
+
+def test_command_benches_name_the_model_or_the_logic(tmp_path):
+    config = tmp_path / "commands.toml"
+    config.write_text(COMMANDS)
+    model = {"name": "model_agreement", "figure": "model.peak_error_pct"}
+    logic = {"name": "sequencer_bench", "figure": "sequencer.failures"}
+    assert results_table.source(config, model, tmp_path) == "model beside the schematic"
+    assert results_table.source(config, logic, tmp_path) == "RTL in Icarus"
+    (tmp_path / "netlists").mkdir()
+    (tmp_path / "netlists" / "olecs_core.spice").write_text("")
+    assert results_table.source(config, model, tmp_path) == "model beside the extracted core"
+    with pytest.raises(SystemExit, match="no source"):
+        results_table.source(config, {"name": "x", "figure": "other_logic.failures"}, tmp_path)

@@ -1,0 +1,47 @@
+// S-curve of the real-number model: hits counted over many detector charges near the threshold
+
+`timescale 1ns / 1ps
+
+module scurve_model_tb;
+
+  parameter real FIRST_FC = 2.4;
+  parameter real LAST_FC = 3.6;
+  parameter int POINTS = 25;
+  parameter int EVENTS = 200;
+
+  localparam real VTH_MV = 50.0;
+  localparam int SPACING_NS = 12000;
+
+  logic hit;
+  int   rises = 0;
+
+  olecs_model channel (
+      .strobe(1'b0), .step_v(0.0), .leak_na(5.0), .vth_mv(VTH_MV), .noise_on(1'b1),
+      .shout_mv(), .hit
+  );
+
+  always @(posedge hit) rises++;
+
+  initial begin
+    real charge;
+    int before, counted;
+
+    // bias and noise settle first
+    #(SPACING_NS);
+
+    for (int point = 0; point < POINTS; point++) begin
+      charge = FIRST_FC + (LAST_FC - FIRST_FC) * point / (POINTS - 1);
+      counted = 0;
+      repeat (EVENTS) begin
+        before = rises;
+        channel.deposit(charge);
+        #(SPACING_NS);
+        if (rises > before) counted++;
+      end
+      $display("point charge_fc = %.4f events = %0d hits = %0d", charge, EVENTS, counted);
+    end
+    $display("s-curve finished");
+    $finish;
+  end
+
+endmodule

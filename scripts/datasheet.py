@@ -1,0 +1,303 @@
+#!/usr/bin/env python3
+"""Datasheet of the channel from sign-off runs: doc/datasheet.md and its plots.
+
+Usage: datasheet.py RUN_NAME CHANNEL_RUN CORE_RUN CURVES_RUN SCURVE_RUN OUTPUT PICTURES
+RUN_NAME names the runs (for example "runs of commit abc1234"), CHANNEL_RUN and
+CORE_RUN are `signoff run` folders of signoff/olecs.toml and signoff/olecs_core.toml,
+CURVES_RUN a `signoff sim` folder of the pulse, gain and noise_cdet benches at the
+corners, SCURVE_RUN one of the scurve bench, OUTPUT the Markdown file and PICTURES
+the folder of its PNG plots.
+"""
+
+import csv
+import re
+import sys
+from pathlib import Path
+
+import matplotlib
+
+matplotlib.use("Agg")
+import matplotlib.pyplot as plt  # noqa: E402
+
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+import results_table  # noqa: E402
+
+CORNERS = ("tt", "ss_hot", "ss_cold", "ff_hot", "ff_cold")
+CONDITIONS = {"tt": "tt, 1.8 V, 27 C", "ss_hot": "ss, 1.62 V, 85 C", "ss_cold": "ss, 1.62 V, -40 C",
+              "ff_hot": "ff, 1.98 V, 85 C", "ff_cold": "ff, 1.98 V, -40 C"}
+FIGURE = re.compile(r"^([A-Za-z_]\w*)\s*=\s*([-+0-9.eE]+|nan|inf)\s*$")
+
+
+def figures(path):
+    """[(name, value)] of a bench log in the order printed; a missing log fails."""
+    path = Path(path)
+    if not path.is_file():
+        raise SystemExit(f"datasheet: no log {path}")
+    found = []
+    for line in path.read_text().splitlines():
+        if match := FIGURE.match(line.strip()):
+            value = float(match[2])
+            if value != value or value in (float("inf"), float("-inf")):
+                raise SystemExit(f"datasheet: {path} prints {match[1]} without a number")
+            found.append((match[1], value))
+    return found
+
+
+def pairs(path, first, second):
+    """[(first, second)] from a log that prints the two figures together, in order."""
+    found = figures(path)
+    names = [name for name, _ in found if name in (first, second)]
+    values = [value for name, value in found if name in (first, second)]
+    if not names or names != [first, second] * (len(names) // 2) or len(names) % 2:
+        raise SystemExit(f"datasheet: {path} does not print {first} and {second} in pairs")
+    return list(zip(values[0::2], values[1::2]))
+
+
+def one(path, name):
+    values = [value for found, value in figures(path) if found == name]
+    if len(values) != 1:
+        raise SystemExit(f"datasheet: {path} prints {name} {len(values)} times, not once")
+    return values[0]
+
+
+def waveform(path):
+    """(time in us, mV) columns of a pulse file written by the pulse bench."""
+    path = Path(path)
+    if not path.is_file():
+        raise SystemExit(f"datasheet: no waveform {path}")
+    times, levels = [], []
+    for line in path.read_text().split("\n"):
+        words = line.split()
+        if not words:
+            continue
+        if len(words) < 2:
+            raise SystemExit(f"datasheet: short line in {path}: {line}")
+        times.append(float(words[-2]))
+        levels.append(float(words[-1]))
+    if len(times) < 10:
+        raise SystemExit(f"datasheet: {path} holds no waveform")
+    return times, levels
+
+
+def netlist(folder):
+    return "extracted core" if (Path(folder) / "netlists" / "olecs_core.spice").exists() else "schematic core"
+
+
+def corner_log(folder, bench, corner, name="run.log"):
+    return Path(folder) / "spec" / bench / corner / name
+
+
+# plots
+def plot_pulses(curves, picture):
+    figure, axes = plt.subplots(figsize=(6, 3.4), dpi=100)
+    for corner in CORNERS:
+        times, levels = waveform(corner_log(curves, "pulse", corner, "pulse.txt"))
+        axes.plot(times, levels, label=CONDITIONS[corner], linewidth=1.2)
+    axes.set_xlim(-1, 10)
+    axes.set_xlabel("time after the charge (us)")
+    axes.set_ylabel("shout above baseline (mV)")
+    axes.set_title("Shaped pulse, 5 fC with 5 nA of leakage")
+    axes.grid(alpha=0.3)
+    axes.legend(fontsize=7)
+    figure.tight_layout()
+    figure.savefig(picture)
+    plt.close(figure)
+
+
+def plot_gain(curves, picture):
+    figure, axes = plt.subplots(figsize=(6, 3.4), dpi=100)
+    for corner in CORNERS:
+        points = pairs(corner_log(curves, "gain", corner), "charge_fc", "gain_mv_fc")
+        axes.plot(*zip(*points), marker="o", label=CONDITIONS[corner], linewidth=1.2)
+    axes.axhspan(15, 25, color="green", alpha=0.08, label="specified range")
+    axes.set_xscale("log")
+    axes.set_xlabel("charge (fC)")
+    axes.set_ylabel("gain (mV/fC)")
+    axes.set_title("Charge gain against charge, 5 nA of leakage")
+    axes.grid(alpha=0.3, which="both")
+    axes.legend(fontsize=7)
+    figure.tight_layout()
+    figure.savefig(picture)
+    plt.close(figure)
+
+
+def plot_enc(curves, picture):
+    figure, axes = plt.subplots(figsize=(6, 3.4), dpi=100)
+    for corner in CORNERS:
+        points = pairs(corner_log(curves, "noise_cdet", corner), "cdet_pf", "enc_e")
+        axes.plot(*zip(*points), marker="o", label=CONDITIONS[corner], linewidth=1.2)
+    axes.axhline(1000, color="red", linewidth=0.8, linestyle="--", label="specified limit at 20 pF")
+    axes.set_xlabel("detector capacitance (pF)")
+    axes.set_ylabel("ENC (electrons rms)")
+    axes.set_title("ENC against detector capacitance, 5 nA, 1 us peaking")
+    axes.grid(alpha=0.3)
+    axes.legend(fontsize=7)
+    figure.tight_layout()
+    figure.savefig(picture)
+    plt.close(figure)
+
+
+def scurve_points(path):
+    path = Path(path)
+    if not path.is_file():
+        raise SystemExit(f"datasheet: no s-curve counts {path}")
+    with open(path) as table:
+        rows = list(csv.DictReader(table))
+    if not rows:
+        raise SystemExit(f"datasheet: {path} holds no s-curve")
+    return [(float(row["charge_fc"]), int(row["hits"]) / int(row["events"])) for row in rows]
+
+
+def plot_scurve(scurve, picture):
+    points = scurve_points(corner_log(scurve, "scurve", "tt", "scurve_model.csv"))
+    threshold = one(corner_log(scurve, "scurve", "tt", "command.log"), "threshold_fc")
+    figure, axes = plt.subplots(figsize=(6, 3.4), dpi=100)
+    axes.plot(*zip(*points), marker=".", label="model, counted hits")
+    axes.axvline(threshold, color="black", linewidth=0.8, linestyle="--", label="transistors, 50% point by bisection")
+    axes.set_xlabel("injected charge (fC)")
+    axes.set_ylabel("hit fraction")
+    axes.set_title("S-curve at vth = vref_sh + 50 mV, tt")
+    axes.grid(alpha=0.3)
+    axes.legend(fontsize=7)
+    figure.tight_layout()
+    figure.savefig(picture)
+    plt.close(figure)
+
+
+# text
+def readme_table(readme, heading):
+    """The first table under a heading of the README, so that the pins are written once."""
+    text = Path(readme).read_text()
+    at = text.find(f"\n## {heading}\n")
+    if at < 0:
+        raise SystemExit(f"datasheet: {readme} has no section {heading}")
+    lines = text[at:].splitlines()[2:]
+    start = next((index for index, line in enumerate(lines) if line.startswith("|")), None)
+    if start is None or any(line.startswith("## ") for line in lines[:start]):
+        raise SystemExit(f"datasheet: the section {heading} of {readme} has no table")
+    table = []
+    for line in lines[start:]:
+        if not line.startswith("|"):
+            break
+        table.append(line)
+    return "\n".join(table)
+
+
+CONDITIONS_TABLE = """| Condition | Range |
+|---|---|
+| Supply (vdd) | 1.62 to 1.98 V |
+| Temperature | -40 to 85 C |
+| Detector | 20 pF silicon PIN diode, leakage up to 50 nA |
+| Peaking time | 1 us |
+| Charge | 1 to 20 fC for the specified gain |
+| Bias currents and references | from the MCU side, as in the pin table |"""
+
+
+def source_of(netlist_text):
+    """The datasheet's words for where a row's figures come from."""
+    return {"extracted core": "extracted layout", "schematic": "schematic"}.get(netlist_text, netlist_text)
+
+
+def results(runs, run_name):
+    lines = results_table.table(runs, run_name).splitlines()
+    body = [line for line in lines if line.startswith("|")]
+    header, rule, rows = body[0], body[1], body[2:]
+    text = ["| Row | Limit | At tt | Worst | Where | Status | Source |", "|---|---|---|---|---|---|---|"]
+    for row in rows:
+        cells = row.strip().strip("|").split("|")
+        cells[-1] = " " + source_of(cells[-1].strip()) + " "
+        text.append("|" + "|".join(cells) + "|")
+    return "\n".join(text)
+
+
+def write(run_name, channel_run, core_run, curves, scurve_run, output, pictures):
+    pictures = Path(pictures)
+    pictures.mkdir(parents=True, exist_ok=True)
+    plot_pulses(curves, pictures / "pulse.png")
+    plot_gain(curves, pictures / "gain.png")
+    plot_enc(curves, pictures / "enc.png")
+    plot_scurve(scurve_run, pictures / "scurve.png")
+
+    tt_pulse = corner_log(curves, "pulse", "tt")
+    tt_scurve = corner_log(scurve_run, "scurve", "tt", "command.log")
+    peak, peaking, undershoot = (one(tt_pulse, name) for name in ("peak_mv", "peaking_time_us", "undershoot_mv"))
+    threshold, tester_gain = one(tt_scurve, "threshold_fc"), one(tt_scurve, "tester_gain_mv_fc")
+    width_e, width_fc = one(tt_scurve, "model_width_e"), one(tt_scurve, "model_width_fc")
+    relative = lambda path: Path(path).relative_to(Path(output).parent).as_posix()  # noqa: E731
+
+    text = f"""<!-- Generated by `make datasheet` (scripts/datasheet.py) from {run_name}. Do not edit by hand. -->
+
+# OLECS charge-input channel
+
+OLECS reads the charge of one external silicon PIN diode (20 pF) for a radiation-monitoring
+microcontroller on SKY130. A charge on the input becomes a semi-Gaussian pulse at shout, about
+20 mV/fC and peaking 1 us after the charge, and hit is asserted while the pulse is above the
+threshold. A charge-sensitive amplifier with a Krummenacher continuous reset, which also sinks up
+to 50 nA of detector leakage, is followed by a CR-RC² shaper and a comparator with hysteresis. A
+production tester checks the channel through its on-chip injection capacitor, driven by the
+test-mode sequencer, which fires a set number of strobes and counts the hits.
+
+Every figure here comes from {run_name}, and each says whether it comes from the
+real-number model, the schematic or the extracted layout of the core. The shaper and the
+comparator are schematic in every run.
+
+## Pins
+
+{readme_table(Path(__file__).resolve().parent.parent / 'README.md', 'Pins')}
+
+## Operating conditions
+
+{CONDITIONS_TABLE}
+
+## Results against the specification
+
+{results([("signoff/olecs.toml", channel_run), ("signoff/olecs_core.toml", core_run)], run_name)}
+
+## Shaped pulse
+
+For 5 fC with 5 nA of leakage at tt the pulse is {peak:.1f} mV high and peaks
+{peaking:.2f} us after the charge, then swings {undershoot:.1f} mV below the baseline
+(the opposite lobe), because the CSA's reset returns csa_out faster than the shaper's
+differentiator. A negative charge, such as the falling strobe edge's, gives the mirror image,
+so its lobe is positive. Source: {netlist(curves)}, pulse bench at the five corners.
+
+![Shaped pulse at the corners]({relative(pictures / "pulse.png")})
+
+## Gain against charge
+
+Source: {netlist(curves)}, gain bench at the five corners.
+
+![Gain against charge]({relative(pictures / "gain.png")})
+
+## Noise against detector capacitance
+
+ngspice has no noise in transient, so ENC is a .noise estimate: the integrated output noise at
+shout over the gain per electron from a 5 fC transient at the same capacitance. Source:
+{netlist(curves)}, noise_cdet bench at the five corners.
+
+![ENC against detector capacitance]({relative(pictures / "enc.png")})
+
+## Threshold and s-curve
+
+The tester finds the 50% point of the hit count by bisection of the injection step at two
+threshold settings (vref_sh + 50 mV and + 80 mV). The change in threshold over the change in
+Cinj x step between the two points is the gain that the tester trusts, because the strobe's own
+charge and the comparator's offset are the same at both points and drop out. At tt this gives
+{tester_gain:.2f} mV/fC, and the threshold at vref_sh + 50 mV is {threshold:.3f} fC (transistors,
+{netlist(scurve_run)}). The transistor runs are noiseless, so the width of the s-curve comes from
+the real-number model, fitted to the block benches at tt: {width_e:.0f} electrons
+({width_fc:.3f} fC) rms.
+
+![S-curve]({relative(pictures / "scurve.png")})
+
+## Core layout
+
+![Core layout]({relative(Path(output).parent / "olecs_core_layout.png")})
+"""
+    Path(output).write_text(text)
+
+
+if __name__ == "__main__":
+    if len(sys.argv) != 8:
+        raise SystemExit(__doc__.split("\n\n")[1])
+    write(*sys.argv[1:])

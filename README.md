@@ -120,7 +120,49 @@ extraction finds no capacitance from the strobe or select wiring to in.
 For about 1 ms after vdd comes up the bias filters settle, and hit can pulse during that time.
 The startup bench counts three such pulses at tt, the last at 0.78 ms (signoff run of commit 9201074), so hit
 is valid only after that. The tester must wait at least 2 ms after vdd is up before it starts a
-strobe train or counts hits.
+strobe train or counts hits. The sequencer does not time this itself, because its clock and
+reset come from the MCU, which knows when vdd came up.
+
+## Test mode
+
+The test-mode sequencer (rtl/olecs_sequencer.sv) runs on the MCU's 50 MHz clock. The tester
+writes a strobe count and a period, sets the injection step on vinj_hi and writes start. The
+sequencer then holds strobe low for one whole period, so that the channel sees a clean baseline,
+fires the strobes with strobe high for the first half of each period, and asserts done with the
+hit count. A hit is counted at most once per strobe, from a two-flop synchroniser on hit, and
+only while strobe is high. The falling edge injects the opposite charge, and above about 6 fC
+the positive lobe of its pulse, a few microseconds later, crosses the threshold too.
+
+A period whose low half is shorter than 20 us (1000 cycles) is refused, so that the channel
+settles between strobes: busy never rises and the refused bit is set. A start while busy is
+ignored, and so are writes to the strobe count and the period. The hit count saturates at 1023,
+which only a run of 1024 strobes (a count of zero) can reach.
+
+| Port | Direction | Width | Description |
+|---|---|---|---|
+| clk | input | 1 | 50 MHz clock |
+| rst_n | input | 1 | asynchronous reset, active low |
+| write | input | 1 | register write, one cycle, synchronous to clk |
+| address | input | 2 | register address |
+| write_data | input | 16 | register write data |
+| read_data | output | 16 | register read data, from address without a clock |
+| hit | input | 1 | the channel's hit, asynchronous |
+| strobe | output | 1 | to the channel's strobe pin |
+| busy | output | 1 | a strobe train is running |
+| done | output | 1 | the last train has finished and its count is in HITS |
+
+| Address | Register | Bits | Reset | Description |
+|---|---|---|---|---|
+| 0 | CONTROL | write bit 0 | 0 | writing 1 to bit 0 starts a train |
+| 0 | CONTROL | read bits 2 to 0 | 0 | refused, done, busy |
+| 1 | STROBES | 9 to 0 | 4 | strobes in a train, 0 meaning 1024 |
+| 2 | PERIOD | 15 to 0 | 2500 (50 us) | strobe period in clock cycles, at least 1999 |
+| 3 | HITS | 9 to 0, read only | 0 | hits counted in the last train |
+
+A threshold scan by the tester uses trains of a fixed count at each step and finds the 50% point
+by bisection (`make scurve` does this on the transistors). Its gain is the change in vth over the
+change in Cinj x step between the 50% points at two vth settings, because the strobe's own
+charge and the comparator's offset are the same at both points and drop out.
 
 ## Layout of the repository
 
