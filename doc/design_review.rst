@@ -31,8 +31,11 @@ Findings on the plan
        pulse crosses vth above about 6 fC, so a 20 fC strobe train counts two hits a strobe.
      - Serious
      - The sequencer counts at most one hit a strobe, inside the high half of the strobe, and
-       holds strobe low for one period after reset.
-     - Pending: the testmode row and the sequencer bench case come with the sequencer.
+       holds strobe low for one period after each start.
+     - The testmode row: four 20 fC strobes through the channel with the extracted core count
+       four hits at every corner, while the channel's own hit rises eight times. The sequencer
+       bench's 20 fC case, in which the model's lobe gives a hit outside every window, and its
+       case of detector charges in the low half.
    * - R3
      - The supply rejection budget added the CSA and op-amp paths as if alone, missed the
        Krummenacher tail ripple, and gave 27.7 dB against 30 dB.
@@ -63,8 +66,10 @@ Findings on the plan
      - A 0.8 V injection step is 49 fC at ss, clips the shaper and pushes the cascode node out
        of range on the falling edge.
      - Moderate
-     - Steps stay at or under 0.4 V.
-     - The inject bench's 0.4 V step, with the lowest csa_out printed, at every corner.
+     - Steps stay at or under 0.4 V, or 20 fC where the kit's Cinj is low.
+     - The inject bench's 0.4 V step, with the lowest csa_out printed, at every corner. The
+       testmode bench sets its step for 20 fC from the kit's Cinj at each corner (0.44 V at
+       ff).
    * - R7
      - 5 mV of hysteresis is 1.4 to 2.7 sigma of the noise at shout, so the comparator can
        chatter near threshold.
@@ -82,7 +87,8 @@ Findings on the plan
        at least 20 us.
      - Moderate
      - The limit is a low time of at least 20 us.
-     - Pending: a sequencer bench case at the shortest legal and the first illegal period.
+     - The sequencer bench refuses a period of 1998 cycles (a low half of 999) and runs one of
+       1999.
    * - R10
      - The CI estimate left out the extracted reruns of the analog configuration.
      - Moderate
@@ -123,8 +129,9 @@ Findings of a second reading
      - Moderate
      - The tester's figure is the change in vth over the change in Cinj x step between the 50%
        points at two vth settings, which drops any constant charge.
-     - Pending: make scurve comes with the sequencer and the model. The inject bench prints the
-       strobe's own charge (q_parasitic_fc) from a strobe with no step.
+     - ``make scurve`` finds both 50% points by bisection on the transistors at every corner
+       and prints the tester's gain beside the threshold (doc/scurve.md). The inject bench
+       prints the strobe's own charge (q_parasitic_fc) from a strobe with no step.
    * - S3
      - The CSA tail carries all vdd ripple; a 1% imbalance between the pair halves turns it
        into csa_out ripple that matched runs never show.

@@ -5,7 +5,8 @@
 // comparator output while strobe is high, because the falling edge injects the opposite charge
 // and its shaped pulse has a positive lobe a few microseconds later. A period whose low half is
 // shorter than MIN_LOW_CYCLES is refused, a start while busy is ignored, and the hit count
-// saturates at its largest value.
+// saturates at its largest value. Reset is asserted at once and released on the second clock
+// edge after rst_n rises, so an unclocked power-on reset can drive rst_n.
 
 `timescale 1ns / 1ps
 
@@ -47,23 +48,33 @@ module olecs_sequencer #(
   logic [2:0]  hit_sync;
   logic        hit_rise;
 
+  logic [1:0]  reset_sync;
+  logic        reset_n;
+
   logic [15:0] high_cycles, low_cycles;
   logic        start;
+
+  // reset synchroniser
+  always_ff @(posedge clk or negedge rst_n)
+    if (!rst_n) reset_sync <= '0;
+    else        reset_sync <= {reset_sync[0], 1'b1};
+
+  assign reset_n = reset_sync[1];
 
   assign high_cycles = period >> 1;
   assign low_cycles  = period - high_cycles;
   assign start       = write && address == CONTROL && write_data[0];
 
   // hit synchroniser, two flops and an edge detector
-  always_ff @(posedge clk or negedge rst_n)
-    if (!rst_n) hit_sync <= '0;
+  always_ff @(posedge clk or negedge reset_n)
+    if (!reset_n) hit_sync <= '0;
     else        hit_sync <= {hit_sync[1:0], hit};
 
   assign hit_rise = hit_sync[1] && !hit_sync[2];
 
   // strobe count and period
-  always_ff @(posedge clk or negedge rst_n)
-    if (!rst_n) begin
+  always_ff @(posedge clk or negedge reset_n)
+    if (!reset_n) begin
       strobes <= 10'd4;
       period  <= PERIOD_RESET;
     end else if (write && !busy) begin
@@ -72,8 +83,8 @@ module olecs_sequencer #(
     end
 
   // strobe train
-  always_ff @(posedge clk or negedge rst_n)
-    if (!rst_n) begin
+  always_ff @(posedge clk or negedge reset_n)
+    if (!reset_n) begin
       phase     <= IDLE;
       timer     <= '0;
       remaining <= '0;
@@ -87,7 +98,7 @@ module olecs_sequencer #(
       case (phase)
         IDLE:
           if (start) begin
-            if (low_cycles < MIN_LOW_CYCLES) begin
+            if (low_cycles < MIN_LOW_CYCLES || high_cycles == '0) begin
               refused <= 1'b1;
               done    <= 1'b0;
             end else begin

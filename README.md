@@ -104,7 +104,7 @@ signoff/pending, which CI prints.
 | vref_krum | bench voltage | 0.45 V | Krummenacher reference, sets the csa_out baseline |
 | vref_sh | bench voltage | 0.60 V | shaper baseline |
 | vth | bench voltage | vref_sh + 50 mV | comparator threshold, about 2.5 fC |
-| vinj_lo, vinj_hi | bench voltages | 0.20 V, 0.20 V + step | injection levels, step at most 0.4 V (about 21 fC) |
+| vinj_lo, vinj_hi | bench voltages | 0.20 V, 0.20 V + step | injection levels, with a step of at most 0.4 V, or 20 fC where the kit's Cinj is low (0.44 V at ff) |
 | ibias_csa, ibias_krum | bench currents | 20 uA, 100 nA | into NMOS diodes in the core |
 | ibias_sh, ibias_cmp | bench currents | 10 uA, 5 uA | into NMOS diodes in the shaper and the comparator |
 | strobe | digital input | 0 or vdd | a rising edge injects Cinj x step, the falling edge the opposite charge |
