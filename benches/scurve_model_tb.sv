@@ -1,6 +1,7 @@
 // S-curve of the real-number model: hits counted over many detector charges near the threshold
 
 `timescale 1ns / 1ps
+`include "olecs_model_fit.svh"
 
 module scurve_model_tb;
 
@@ -15,7 +16,7 @@ module scurve_model_tb;
   logic hit;
   int   rises = 0;
 
-  olecs_model channel (
+  olecs_model `OLECS_MODEL_FIT channel (
       .strobe(1'b0), .step_v(0.0), .leak_na(5.0), .vth_mv(VTH_MV), .noise_on(1'b1),
       .shout_mv(), .hit
   );
@@ -24,7 +25,7 @@ module scurve_model_tb;
 
   initial begin
     real charge;
-    int before, counted;
+    int earlier, counted;
 
     // bias and noise settle first
     #(SPACING_NS);
@@ -33,10 +34,10 @@ module scurve_model_tb;
       charge = FIRST_FC + (LAST_FC - FIRST_FC) * point / (POINTS - 1);
       counted = 0;
       repeat (EVENTS) begin
-        before = rises;
+        earlier = rises;
         channel.deposit(charge);
         #(SPACING_NS);
-        if (rises > before) counted++;
+        if (rises > earlier) counted++;
       end
       $display("point charge_fc = %.4f events = %0d hits = %0d", charge, EVENTS, counted);
     end

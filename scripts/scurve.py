@@ -55,6 +55,13 @@ def tester_gain(vth_low_mv, step_low_mv, vth_high_mv, step_high_mv, cinj_ff):
     return (vth_high_mv - vth_low_mv) / charge_fc
 
 
+def check_curve(charges, fractions):
+    if len(charges) != len(fractions) or len(charges) < 2:
+        raise ValueError("scurve: an s-curve needs at least two points, each with a fraction")
+    if any(later <= earlier for earlier, later in zip(charges, charges[1:])):
+        raise ValueError("scurve: the charges of an s-curve must rise")
+
+
 def width(charges, fractions):
     """Sigma of a counted s-curve, half the charge from its 16% to its 84% point.
 
@@ -62,15 +69,33 @@ def width(charges, fractions):
     to above 84%; each point is found by linear interpolation where the curve
     first crosses it.
     """
-    if len(charges) != len(fractions) or len(charges) < 2:
-        raise ValueError("scurve: an s-curve needs at least two points, each with a fraction")
-    if any(later <= earlier for earlier, later in zip(charges, charges[1:])):
-        raise ValueError("scurve: the charges of an s-curve must rise")
+    check_curve(charges, fractions)
+    return (crossing(charges, fractions, 0.8413) - crossing(charges, fractions, 0.1587)) / 2
 
-    def crossing(level):
-        for (q0, f0), (q1, f1) in zip(zip(charges, fractions), zip(charges[1:], fractions[1:])):
-            if f0 < level <= f1:
-                return q0 + (level - f0) * (q1 - q0) / (f1 - f0)
-        raise ValueError(f"scurve: the counted s-curve never crosses {level:.0%}")
 
-    return (crossing(0.8413) - crossing(0.1587)) / 2
+def crossing(charges, fractions, level):
+    """Charge where a counted s-curve first rises through level, by linear interpolation."""
+    check_curve(charges, fractions)
+    for (q0, f0), (q1, f1) in zip(zip(charges, fractions), zip(charges[1:], fractions[1:])):
+        if f0 < level <= f1:
+            return q0 + (level - f0) * (q1 - q0) / (f1 - f0)
+    raise ValueError(f"scurve: the counted s-curve never crosses {level:.0%}")
+
+
+POINT = re.compile(r"^point charge_fc = (\S+) events = (\d+) hits = (\d+)\s*$")
+
+
+def counts(text):
+    """[(charge in fC, events, hits)] from the model bench's point lines; a garbled one fails."""
+    found = []
+    for line in text.splitlines():
+        if not line.startswith("point"):
+            continue
+        match = POINT.match(line)
+        if not match:
+            raise ValueError(f"scurve: unreadable point line {line!r}")
+        charge, events, hits = float(match[1]), int(match[2]), int(match[3])
+        if not math.isfinite(charge) or events <= 0 or hits > events:
+            raise ValueError(f"scurve: impossible point line {line!r}")
+        found.append((charge, events, hits))
+    return found

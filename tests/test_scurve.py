@@ -80,3 +80,20 @@ def test_width_needs_a_rising_curve_that_spans_the_points():
         scurve.width(list(reversed(charges)), gaussian_curve(3.0, 0.13, charges))
     with pytest.raises(ValueError, match="at least two"):
         scurve.width([3.0], [0.5])
+
+
+def test_fifty_percent_crossing_of_a_known_curve():
+    charges = [2.0 + 0.01 * index for index in range(201)]
+    assert scurve.crossing(charges, gaussian_curve(3.0, 0.13, charges), 0.5) == pytest.approx(3.0, abs=0.002)
+    assert scurve.crossing(charges, gaussian_curve(3.4, 0.13, charges), 0.5) == pytest.approx(3.4, abs=0.002)
+
+
+def test_counted_points_of_the_model_bench():
+    text = "noise\npoint charge_fc = 2.9000 events = 200 hits = 54\npoint charge_fc = 3.0000 events = 200 hits = 108\n"
+    assert scurve.counts(text) == [(2.9, 200, 54), (3.0, 200, 108)]
+    with pytest.raises(ValueError, match="unreadable"):
+        scurve.counts("point charge_fc = 2.9 events = 200\n")
+    with pytest.raises(ValueError, match="impossible"):
+        scurve.counts("point charge_fc = 2.9 events = 200 hits = 201\n")
+    with pytest.raises(ValueError, match="impossible"):
+        scurve.counts("point charge_fc = 2.9 events = 0 hits = 0\n")
