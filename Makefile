@@ -84,11 +84,18 @@ scurve: layout
 	$(PYTHON) scripts/scurve_table.py "signoff sim of commit $$(git describe --always --dirty)" build/scurve $(CORNERS) > doc/scurve.md || status=1; \
 	cat doc/scurve.md; exit $$status
 
-# doc/datasheet.md and its plots, from a whole sign-off run, the s-curve and the datasheet's curves
-datasheet: results scurve build/venv/plots
-	signoff sim $(CONFIG) pulse gain noise_cdet --corner $(CORNERS) --samples 0 -j $(CORES) --out build/datasheet
-	build/venv/bin/python scripts/datasheet.py "the runs of commit $$(git describe --always --dirty)" \
-	  build/results build/results_core build/datasheet build/scurve doc/datasheet.md doc/datasheet
+# doc/datasheet.md and its plots, from a whole sign-off run (make results, or CI's build/signoff
+# folders with CHANNEL_RUN and CORE_RUN), the s-curve, and the pulse and noise curves at the corners
+CHANNEL_RUN ?= build/results
+CORE_RUN ?= build/results_core
+RUN_COMMIT ?= $(shell git describe --always --dirty)
+datasheet: build/venv/plots
+	@test -f $(CHANNEL_RUN)/spec/table.md -a -f $(CORE_RUN)/spec/table.md || \
+	  { echo "datasheet: no sign-off run in $(CHANNEL_RUN) and $(CORE_RUN); run make results first"; exit 1; }
+	@test -f build/scurve/spec/scurve/tt/command.log || { echo "datasheet: run make scurve first"; exit 1; }
+	signoff sim $(CONFIG) pulse noise_cdet --corner $(CORNERS) --samples 0 -j $(CORES) --out build/datasheet
+	build/venv/bin/python scripts/datasheet.py "$(RUN_COMMIT)" \
+	  $(CHANNEL_RUN) $(CORE_RUN) build/datasheet build/scurve doc/datasheet.md doc/datasheet
 
 build/venv/plots:
 	test -x build/venv/bin/python || python3 -m venv build/venv
