@@ -21,9 +21,9 @@ RESOLUTION_MV = 0.2
 ELECTRONS_PER_FC = 1e-15 / 1.602177e-19
 
 # the model's counted s-curve, centred on the transistors' 50% point
-MODEL_SPAN_FC = 0.6
-MODEL_POINTS = 25
-MODEL_EVENTS = 200
+MODEL_SPAN_FC = 0.5
+MODEL_POINTS = 21
+MODEL_EVENTS = 150
 
 
 def deck(header, netlist):

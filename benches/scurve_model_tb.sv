@@ -8,10 +8,12 @@ module scurve_model_tb;
   parameter real FIRST_FC = 2.4;
   parameter real LAST_FC = 3.6;
   parameter int POINTS = 25;
-  parameter int EVENTS = 200;
+  parameter int EVENTS = 150;
 
   localparam real VTH_MV = 50.0;
-  localparam int SPACING_NS = 12000;
+  // The shaped pulse's negative tail lasts about 20 us at ss_hot, and a charge that lands on
+  // it needs more to cross, so the charges are 25 us apart.
+  localparam int SPACING_NS = 25000;
 
   logic hit;
   int   rises = 0;
