@@ -227,3 +227,41 @@ found by the first extraction of the drawn core.
      - Every MIM of the core has a narrow top contact strip, which leaves the capacitor as
        it is and shrinks the counted surplus (doc/notes/layout.md).
      - The injection_match rows on the extracted core, at every corner and over mismatch.
+
+Findings on the test logic
+--------------------------
+
+The sequencer's RTL was read while it was taken through the flow and into the test-mode
+bench, and the sequences below were worked through it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 28 28
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - T1
+     - rst_n drove every flop's asynchronous clear. A power-on reset released between clock
+       edges can let some flops leave reset a cycle before others, for example the phase
+       register before the strobe count.
+     - Serious
+     - A two-flop reset synchroniser: reset is asserted at once and released on the second
+       clock edge after rst_n rises.
+     - The flow times the synchronised reset as recovery and removal at the slow and fast
+       corners (flow.setup_slack_ns, flow.hold_slack_ns), and rst_n itself is a false path.
+       The reset test and the sequencer bench's reset in the middle of a run.
+   * - T2
+     - A refused start left done high from the train before, so a tester that polls done
+       after each start reads the old count as the new one.
+     - Moderate
+     - A refused start clears done, and the status register shows refused.
+     - The sequencer bench's refused period case reads refused set and done clear.
+   * - T3
+     - With MIN_LOW_CYCLES at 0 or 1, a period of 0 or 1 is taken, the high half is zero
+       cycles and its counter wraps to 65,535.
+     - Minor
+     - A high half of zero cycles is refused as well.
+     - None with the default parameter, where any period under 1999 cycles is refused first.

@@ -66,14 +66,14 @@ Figures from signoff run of commit ba87338. The netlist column says whether a ro
 | Core gain change at csa_out from 0 to 50 nA of detector leakage (core_leakage_gain_change) | at most 15 % | 0.193 | 0.84167 % | ss_hot | met | extracted core |
 <!-- /results -->
 
-Not built yet, and listed in signoff/pending: the test-mode sequencer with its bench and flow, the
-real-number model, `make scurve`, `make datasheet`, and the two planted faults that come with
-them. The rows that wait for them are not measured. The supply rejection at 100 kHz misses the
-specification's 30 dB on the extracted core after three recorded attempts (doc/notes/layout.md)
-and stands in signoff/pending with its best figure.
+The supply rejection at 100 kHz misses the specification's 30 dB on the extracted core after
+three recorded attempts (doc/notes/layout.md), and both of its rows stand in signoff/pending with
+their best figures. Every other part of the specification is built.
 
 signoff words every row of this configuration "on the schematic", because the shaper and the
-comparator are schematic. The netlist column above says which rows simulate the extracted core.
+comparator are schematic. The netlist column above says which rows simulate the extracted core,
+which come from the real-number model beside it, and which from the sequencer's RTL or its
+routed netlist. doc/datasheet.md has the main curves.
 
 ## Use
 
@@ -88,9 +88,13 @@ comparator are schematic. The netlist column above says which rows simulate the 
 | `make layout_png` | the picture of the core above, from the GDS, by scripts/layout_png.py |
 | `make pex` | `signoff extract` on the core, then the channel benches at the five corners on the schematic and on the extracted core, side by side |
 | `make crossings` | the block benches once at the four crossings of the supply, temperature and passive ranges, written to doc/crossings.rst |
+| `make scurve` | the 50% points by bisection of the injection step at two thresholds on the transistors, the tester's gain and the model's s-curve width at the five corners, written to doc/scurve.md, failures too |
+| `make datasheet` | doc/datasheet.md and its plots, from the runs of `make results` (or CI's, with CHANNEL_RUN and CORE_RUN) and `make scurve`, and the pulse and noise curves at the five corners |
 
 The project needs `signoff`, the sign-off command installed on the design machines, with ngspice,
-Magic, Netgen, KLayout and the sky130A kit under `$PDK_ROOT`. Its last line is the verdict, and only `SIGNOFF PASS` is
+Magic, Netgen, KLayout, Icarus Verilog, Yosys, OpenROAD with its flow scripts under `$FLOW_HOME`,
+and the sky130A kit under `$PDK_ROOT`. CI installs pytest and matplotlib into a venv of its own
+(build/venv). The last line of `signoff` is the verdict, and only `SIGNOFF PASS` is
 signed off. `SIGNOFF OPEN` means that every failing item is on the list of open items in
 signoff/pending, which CI prints.
 
@@ -170,9 +174,12 @@ charge and the comparator's offset are the same at both points and drop out.
 |---|---|
 | cells/ | the circuits, one block a file: csa.sp, krummenacher.sp, inject.sp and olecs_core.sp (the drawn core), opamp.sp and shaper.sp, comparator.sp, and olecs.sp, the channel with its estimated wire loads between the blocks |
 | layout/ | the Magic scripts of the core, one for each block and olecs_core.tcl, which places and wires them |
-| benches/ | one ngspice deck for each figure group, with the detector, the bench references and the shared measures in benches/lib |
+| benches/ | one ngspice deck for each figure group, with the detector, the bench references and the shared measures in benches/lib; the model's bench (model.py), the s-curve (scurve.py), the test-mode deck with its tester (testmode.sp, testmode_tester.sv) and the sequencer's testbenches |
+| rtl/ | the test-mode sequencer, olecs_sequencer.sv |
+| model/ | the real-number model of the channel, olecs_model.sv, whose defaults are a tt fit |
+| flow/ | the sequencer's stock OpenROAD flow on sky130_fd_sc_hd: run.sh, config.mk, constraint.sdc and the timing script |
 | signoff/ | olecs.limits.toml and olecs_core.limits.toml (the locked rows), olecs.toml (the channel's cells, benches, own rows and faults), olecs_core.toml (the drawn core, its bench and its layout fault) and pending |
 | crossings/ | the configurations of the four crossings, which CI does not run |
-| scripts/ | the operating-point table (make optable), the README's results table (make results), the crossings table (make crossings), the extracted-against-schematic table (make pex) and the layout picture (make layout_png) |
+| scripts/ | the operating-point table (make optable), the README's results table (make results), the crossings table (make crossings), the extracted-against-schematic table (make pex), the layout picture (make layout_png), the model's fit, the s-curve figures and table, the flow's report reader and the datasheet (make datasheet) |
 | tests/ | known-answer tests for every measure and table that the project computes itself, with their inputs in tests/cases, and the planted faults in tests/faults |
-| doc/ | the design review table, the operating points, the crossings, the layout picture and a note for each design problem met (doc/notes) |
+| doc/ | the datasheet with its plots, the design review table, the operating points, the crossings, the s-curve table, the layout picture and a note for each design problem met (doc/notes) |
