@@ -12,6 +12,8 @@ CROSSINGS_RUN ?= build/crossings
 CROSSINGS_OPTIONS ?=
 CORES ?= 2
 TESTMODE_VVP := build/testmode/olecs_testmode.vvp
+# the commit that a run was made of, written beside its results for the datasheet
+COMMIT = $$(git describe --always --dirty)
 
 .PHONY: typ corners mc optable results layout layout_png pex crossings scurve datasheet test unit signoff clean
 
@@ -39,7 +41,9 @@ $(TESTMODE_VVP): benches/testmode_tester.sv rtl/olecs_sequencer.sv
 results: layout $(TESTMODE_VVP)
 	signoff run $(CONFIG) --out build/results || true
 	signoff run $(CORE_CONFIG) --out build/results_core || true
-	$(PYTHON) scripts/results_table.py "signoff run of commit $$(git describe --always --dirty)" \
+	echo $(COMMIT) > build/results/commit.txt
+	echo $(COMMIT) > build/results_core/commit.txt
+	$(PYTHON) scripts/results_table.py "signoff run of commit $(COMMIT)" \
 	  $(CONFIG) build/results $(CORE_CONFIG) build/results_core --readme README.md
 
 # the core's GDS from its Magic scripts, drawn anew each time; a Magic error fails the target
@@ -81,20 +85,22 @@ crossings:
 scurve: layout
 	status=0; \
 	signoff sim $(CONFIG) scurve --corner $(CORNERS) --samples 0 -j $(CORES) --out build/scurve || status=$$?; \
-	$(PYTHON) scripts/scurve_table.py "signoff sim of commit $$(git describe --always --dirty)" build/scurve $(CORNERS) > doc/scurve.md || status=1; \
+	echo $(COMMIT) > build/scurve/commit.txt; \
+	$(PYTHON) scripts/scurve_table.py "signoff sim of commit $(COMMIT)" build/scurve $(CORNERS) > doc/scurve.md || status=1; \
 	cat doc/scurve.md; exit $$status
 
 # doc/datasheet.md and its plots, from a whole sign-off run (make results, or CI's build/signoff
-# folders with CHANNEL_RUN and CORE_RUN), the s-curve, and the pulse and noise curves at the corners
+# folders with CHANNEL_RUN and CORE_RUN), make scurve, and the pulse and noise curves at the corners.
+# Each run folder holds the commit it was made of, and the datasheet names it.
 CHANNEL_RUN ?= build/results
 CORE_RUN ?= build/results_core
-RUN_COMMIT ?= $(shell git describe --always --dirty)
 datasheet: build/venv/plots
-	@test -f $(CHANNEL_RUN)/spec/table.md -a -f $(CORE_RUN)/spec/table.md || \
+	@test -f $(CHANNEL_RUN)/commit.txt -a -f $(CORE_RUN)/commit.txt || \
 	  { echo "datasheet: no sign-off run in $(CHANNEL_RUN) and $(CORE_RUN); run make results first"; exit 1; }
-	@test -f build/scurve/spec/scurve/tt/command.log || { echo "datasheet: run make scurve first"; exit 1; }
+	@test -f build/scurve/commit.txt || { echo "datasheet: run make scurve first"; exit 1; }
 	signoff sim $(CONFIG) pulse noise_cdet --corner $(CORNERS) --samples 0 -j $(CORES) --out build/datasheet
-	build/venv/bin/python scripts/datasheet.py "$(RUN_COMMIT)" \
+	echo $(COMMIT) > build/datasheet/commit.txt
+	MPLCONFIGDIR=$(CURDIR)/build/matplotlib build/venv/bin/python scripts/datasheet.py \
 	  $(CHANNEL_RUN) $(CORE_RUN) build/datasheet build/scurve doc/datasheet.md doc/datasheet
 
 build/venv/plots:
@@ -113,7 +119,9 @@ signoff: $(TESTMODE_VVP)
 test: unit layout $(TESTMODE_VVP)
 	status=0; \
 	signoff run $(CONFIG) || status=$$?; \
+	echo $(COMMIT) > build/signoff/olecs/commit.txt; \
 	signoff run $(CORE_CONFIG) || status=$$?; \
+	echo $(COMMIT) > build/signoff/olecs_core/commit.txt; \
 	echo "Open items (signoff/pending):"; cat signoff/pending; exit $$status
 
 clean:

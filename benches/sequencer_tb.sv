@@ -83,7 +83,7 @@ module sequencer_tb;
     write_register(CONTROL, 16'd1);
   endtask
 
-  // waits for done, at most the lead-in and every strobe period and one more
+  // waits for done, at most the first low period, every strobe period and one more
   task automatic wait_done(input int strobes, input int period, output bit finished);
     longint cycles;
     finished = 1'b0;

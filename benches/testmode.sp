@@ -63,7 +63,7 @@ print cinj_ff step_v
 alterparam step=$&step_v
 reset
 
-* reset, the lead-in period and four periods of 40 us
+* reset, the first low period and four periods of 40 us
 save v(vdd) v(strobe) v(hit) v(vinj_hi) v(vinj_lo) v(busy_level) v(done_level) v(finished_level)
 + v(refused_level) v(count9_level) v(count8_level) v(count7_level) v(count6_level) v(count5_level)
 + v(count4_level) v(count3_level) v(count2_level) v(count1_level) v(count0_level)

@@ -11,6 +11,11 @@ liberty="$PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/lib"
 export TMPDIR=/tmp
 export TERM=xterm
 
+# Yosys keeps a command history and KLayout a settings folder, kept in the work folder
+# so that a run never writes the user's home.
+export XDG_STATE_HOME="$work/state"
+export KLAYOUT_HOME="$work/klayout"
+
 rm -rf "$work"
 mkdir -p "$work"
 cd "$work"

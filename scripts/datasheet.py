@@ -1,12 +1,12 @@
 #!/usr/bin/env python3
 """Datasheet of the channel from sign-off runs: doc/datasheet.md and its plots.
 
-Usage: datasheet.py COMMIT CHANNEL_RUN CORE_RUN CURVES_RUN SCURVE_RUN OUTPUT PICTURES
-COMMIT names the commit that every run was made of, CHANNEL_RUN and CORE_RUN are
-`signoff run` folders of signoff/olecs.toml and signoff/olecs_core.toml (the gain
-curves come from the first), CURVES_RUN a `signoff sim` folder of the pulse and
-noise_cdet benches at the corners, SCURVE_RUN one of the scurve bench, OUTPUT the
-Markdown file and PICTURES the folder of its PNG plots.
+Usage: datasheet.py CHANNEL_RUN CORE_RUN CURVES_RUN SCURVE_RUN OUTPUT PICTURES
+CHANNEL_RUN and CORE_RUN are `signoff run` folders of signoff/olecs.toml and
+signoff/olecs_core.toml (the gain curves come from the first), CURVES_RUN a
+`signoff sim` folder of the pulse and noise_cdet benches at the corners, SCURVE_RUN
+one of the scurve bench, OUTPUT the Markdown file and PICTURES the folder of its PNG
+plots. Each run folder holds commit.txt, the commit that it was made of.
 """
 
 import csv
@@ -79,6 +79,17 @@ def waveform(path):
     return times, levels
 
 
+def commit(folder):
+    """The commit that a run folder was made of, from the commit.txt that the Makefile writes."""
+    path = Path(folder) / "commit.txt"
+    if not path.is_file():
+        raise SystemExit(f"datasheet: {folder} does not say which commit it was made of")
+    words = path.read_text().split()
+    if len(words) != 1:
+        raise SystemExit(f"datasheet: {path} does not hold one commit")
+    return words[0]
+
+
 def netlist(folder):
     return "extracted core" if (Path(folder) / "netlists" / "olecs_core.spice").exists() else "schematic core"
 
@@ -88,32 +99,13 @@ def corner_log(folder, bench, corner, name="run.log"):
 
 
 # plots
-def plot_pulses(curves, picture):
+def plot(picture, title, xlabel, ylabel, draw):
+    """One small plot: draw(axes) puts the curves in, and the frame is the same for every plot."""
     figure, axes = plt.subplots(figsize=(6, 3.4), dpi=100)
-    for corner in CORNERS:
-        times, levels = waveform(corner_log(curves, "pulse", corner, "pulse.txt"))
-        axes.plot(times, levels, label=CONDITIONS[corner], linewidth=1.2)
-    axes.set_xlim(-1, 10)
-    axes.set_xlabel("time after the charge (us)")
-    axes.set_ylabel("shout above baseline (mV)")
-    axes.set_title("Shaped pulse, 5 fC with 5 nA of leakage")
-    axes.grid(alpha=0.3)
-    axes.legend(fontsize=7)
-    figure.tight_layout()
-    figure.savefig(picture)
-    plt.close(figure)
-
-
-def plot_gain(channel_run, picture):
-    figure, axes = plt.subplots(figsize=(6, 3.4), dpi=100)
-    for corner in CORNERS:
-        points = pairs(corner_log(channel_run, "gain", corner), "charge_fc", "gain_mv_fc")
-        axes.plot(*zip(*points), marker="o", label=CONDITIONS[corner], linewidth=1.2)
-    axes.axhspan(15, 25, color="green", alpha=0.08, label="specified range")
-    axes.set_xscale("log")
-    axes.set_xlabel("charge (fC)")
-    axes.set_ylabel("gain (mV/fC)")
-    axes.set_title("Charge gain against charge, 5 nA of leakage")
+    draw(axes)
+    axes.set_xlabel(xlabel)
+    axes.set_ylabel(ylabel)
+    axes.set_title(title)
     axes.grid(alpha=0.3, which="both")
     axes.legend(fontsize=7)
     figure.tight_layout()
@@ -121,20 +113,34 @@ def plot_gain(channel_run, picture):
     plt.close(figure)
 
 
+def plot_pulses(curves, picture):
+    def draw(axes):
+        for corner in CORNERS:
+            times, levels = waveform(corner_log(curves, "pulse", corner, "pulse.txt"))
+            axes.plot(times, levels, label=CONDITIONS[corner], linewidth=1.2)
+        axes.set_xlim(-1, 10)
+    plot(picture, "Shaped pulse, 5 fC with 5 nA of leakage", "time after the charge (us)",
+         "shout above baseline (mV)", draw)
+
+
+def plot_gain(channel_run, picture):
+    def draw(axes):
+        for corner in CORNERS:
+            points = pairs(corner_log(channel_run, "gain", corner), "charge_fc", "gain_mv_fc")
+            axes.plot(*zip(*points), marker="o", label=CONDITIONS[corner], linewidth=1.2)
+        axes.axhspan(15, 25, color="green", alpha=0.08, label="specified range")
+        axes.set_xscale("log")
+    plot(picture, "Charge gain against charge, 5 nA of leakage", "charge (fC)", "gain (mV/fC)", draw)
+
+
 def plot_enc(curves, picture):
-    figure, axes = plt.subplots(figsize=(6, 3.4), dpi=100)
-    for corner in CORNERS:
-        points = pairs(corner_log(curves, "noise_cdet", corner), "cdet_pf", "enc_e")
-        axes.plot(*zip(*points), marker="o", label=CONDITIONS[corner], linewidth=1.2)
-    axes.axhline(1000, color="red", linewidth=0.8, linestyle="--", label="specified limit at 20 pF")
-    axes.set_xlabel("detector capacitance (pF)")
-    axes.set_ylabel("ENC (electrons rms)")
-    axes.set_title("ENC against detector capacitance, 5 nA, 1 us peaking")
-    axes.grid(alpha=0.3)
-    axes.legend(fontsize=7)
-    figure.tight_layout()
-    figure.savefig(picture)
-    plt.close(figure)
+    def draw(axes):
+        for corner in CORNERS:
+            points = pairs(corner_log(curves, "noise_cdet", corner), "cdet_pf", "enc_e")
+            axes.plot(*zip(*points), marker="o", label=CONDITIONS[corner], linewidth=1.2)
+        axes.axhline(1000, color="red", linewidth=0.8, linestyle="--", label="specified limit at 20 pF")
+    plot(picture, "ENC against detector capacitance, 5 nA, 1 us peaking", "detector capacitance (pF)",
+         "ENC (electrons rms)", draw)
 
 
 def scurve_points(path):
@@ -151,17 +157,12 @@ def scurve_points(path):
 def plot_scurve(scurve, picture):
     points = scurve_points(corner_log(scurve, "scurve", "tt", "scurve_model.csv"))
     threshold = one(corner_log(scurve, "scurve", "tt", "command.log"), "threshold_fc")
-    figure, axes = plt.subplots(figsize=(6, 3.4), dpi=100)
-    axes.plot(*zip(*points), marker=".", label="model, counted hits")
-    axes.axvline(threshold, color="black", linewidth=0.8, linestyle="--", label="transistors, 50% point by bisection")
-    axes.set_xlabel("injected charge (fC)")
-    axes.set_ylabel("hit fraction")
-    axes.set_title("S-curve at vth = vref_sh + 50 mV, tt")
-    axes.grid(alpha=0.3)
-    axes.legend(fontsize=7)
-    figure.tight_layout()
-    figure.savefig(picture)
-    plt.close(figure)
+
+    def draw(axes):
+        axes.plot(*zip(*points), marker=".", label="model, counted hits")
+        axes.axvline(threshold, color="black", linewidth=0.8, linestyle="--",
+                     label="transistors, 50% point by bisection")
+    plot(picture, "S-curve at vth = vref_sh + 50 mV, tt", "injected charge (fC)", "hit fraction", draw)
 
 
 # text
@@ -210,8 +211,11 @@ def results(runs, run_name):
     return "\n".join(text)
 
 
-def write(commit, channel_run, core_run, curves, scurve_run, output, pictures):
-    signoff_run, sim_run = f"signoff run of commit {commit}", f"signoff sim of commit {commit}"
+def write(channel_run, core_run, curves, scurve_run, output, pictures):
+    if commit(core_run) != commit(channel_run):
+        raise SystemExit("datasheet: the two sign-off runs were made of different commits")
+    signoff_run = f"signoff run of commit {commit(channel_run)}"
+    curves_run, scurve_name = f"signoff sim of commit {commit(curves)}", f"signoff sim of commit {commit(scurve_run)}"
     pictures = Path(pictures)
     pictures.mkdir(parents=True, exist_ok=True)
     plot_pulses(curves, pictures / "pulse.png")
@@ -226,7 +230,7 @@ def write(commit, channel_run, core_run, curves, scurve_run, output, pictures):
     width_e, width_fc = one(tt_scurve, "model_width_e"), one(tt_scurve, "model_width_fc")
     relative = lambda path: Path(path).relative_to(Path(output).parent).as_posix()  # noqa: E731
 
-    text = f"""<!-- Generated by `make datasheet` (scripts/datasheet.py) from the {signoff_run} and the {sim_run}. Do not edit by hand. -->
+    text = f"""<!-- Generated by `make datasheet` (scripts/datasheet.py) from the {signoff_run}, the {curves_run} and the {scurve_name}. Do not edit by hand. -->
 
 # OLECS charge-input channel
 
@@ -261,7 +265,7 @@ For 5 fC with 5 nA of leakage at tt the pulse is {peak:.1f} mV high and peaks
 shaper's differentiator passes no DC, so a pulse that returns to the baseline has as much area
 below it as above, and the CSA's output returns within a few microseconds through the
 Krummenacher reset. A negative charge, such as the falling strobe edge's, gives a positive lobe.
-Source: {netlist(curves)}, pulse bench of the {sim_run} at the five corners.
+Source: {netlist(curves)}, pulse bench of the {curves_run} at the five corners.
 
 ![Shaped pulse at the corners]({relative(pictures / "pulse.png")})
 
@@ -275,7 +279,7 @@ Source: {netlist(channel_run)}, gain bench of the {signoff_run} at the five corn
 
 ngspice has no noise in transient, so ENC is a .noise estimate: the integrated output noise at
 shout over the gain per electron from a 5 fC transient at the same capacitance. Source:
-{netlist(curves)}, noise_cdet bench of the {sim_run} at the five corners.
+{netlist(curves)}, noise_cdet bench of the {curves_run} at the five corners.
 
 ![ENC against detector capacitance]({relative(pictures / "enc.png")})
 
@@ -286,7 +290,7 @@ threshold settings (vref_sh + 50 mV and + 80 mV). The change in threshold over t
 Cinj x step between the two points is the gain that the tester trusts, because the strobe's own
 charge and the comparator's offset are the same at both points and drop out. At tt this gives
 {tester_gain:.2f} mV/fC, and the threshold at vref_sh + 50 mV is {threshold:.3f} fC (transistors
-with the {netlist(scurve_run)}, scurve bench of the {sim_run}; every corner is in
+with the {netlist(scurve_run)}, scurve bench of the {scurve_name}; every corner is in
 doc/scurve.md). The transistor runs are noiseless, so the width of the s-curve comes from the
 real-number model, fitted to the block benches at tt in the same run: {width_e:.0f} electrons
 ({width_fc:.3f} fC) rms.
@@ -304,6 +308,6 @@ extracted for every run above.
 
 
 if __name__ == "__main__":
-    if len(sys.argv) != 8:
+    if len(sys.argv) != 7:
         raise SystemExit(__doc__.split("\n\n")[1])
     write(*sys.argv[1:])

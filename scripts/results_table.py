@@ -114,8 +114,9 @@ def limit(row):
 
 def table(runs, run):
     """Markdown table of every row of each (CONFIG, RUN_FOLDER) in runs."""
-    lines = [f"Figures from {run}. The netlist column says whether a row's figures come from the extracted core or "
-             "from the schematic with estimated wire loads; the shaper and the comparator are schematic in both.", "",
+    lines = [f"Figures from {run}. The netlist column says where a row's figures come from: the extracted core, "
+             "the schematic with estimated wire loads, the real-number model beside the extracted core, or the "
+             "sequencer's RTL or routed netlist. The shaper and the comparator are schematic throughout.", "",
              "| Row | Limit | At tt | Worst | Where | Status | Netlist |", "|---|---|---|---|---|---|---|"]
     for config, folder in runs:
         values = read_values(Path(folder) / "spec" / "values.csv")

@@ -58,3 +58,13 @@ def test_readme_table_is_the_first_table_of_its_section(tmp_path):
         datasheet.readme_table(readme, "Registers")
     with pytest.raises(SystemExit, match="no table"):
         datasheet.readme_table(readme, "Next")
+
+
+def test_a_run_names_its_commit_or_fails(tmp_path):
+    with pytest.raises(SystemExit, match="which commit"):
+        datasheet.commit(tmp_path)
+    (tmp_path / "commit.txt").write_text("abc1234\n")
+    assert datasheet.commit(tmp_path) == "abc1234"
+    (tmp_path / "commit.txt").write_text("\n")
+    with pytest.raises(SystemExit, match="one commit"):
+        datasheet.commit(tmp_path)

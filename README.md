@@ -31,14 +31,14 @@ the blocks.
 ## Results
 
 <!-- results -->
-Figures from signoff run of commit ba87338. The netlist column says whether a row's figures come from the extracted core or from the schematic with estimated wire loads; the shaper and the comparator are schematic in both.
+Figures from signoff run of commit d71977f. The netlist column says where a row's figures come from: the extracted core, the schematic with estimated wire loads, the real-number model beside the extracted core, or the sequencer's RTL or routed netlist. The shaper and the comparator are schematic throughout.
 
 | Row | Limit | At tt | Worst | Where | Status | Netlist |
 |---|---|---|---|---|---|---|
 | One hit for 5 fC through the diode model with 5 nA leakage, typical (hit_typical) | exactly 1 | 1 | 1 | tt | met | extracted core |
 | One hit for 5 fC through the diode model with 5 nA leakage, every corner (hit_corners) | exactly 1 | 1 | 1 | tt | met | extracted core |
 | One hit for 5 fC, fixed-seed mismatch samples at typical (hit_mismatch) | exactly 1 | 1 | 1 | tt sample 1 | met | extracted core |
-| Hits counted by the sequencer for four strobes at 20 fC (testmode_hits) | exactly 4 | not measured |  |  | not measured |  |
+| Hits counted by the sequencer for four strobes at 20 fC (testmode_hits) | exactly 4 | 4 | 4 | tt | met | extracted core |
 | Charge gain for 1 to 20 fC (extracted core) (charge_gain) | 15 to 25 mV/fC | 19.77 to 20.05 | 23.538 mV/fC | ff_hot | met | extracted core |
 | ENC with 20 pF and 5 nA at 1 us peaking (.noise estimate, extracted core) (enc) | at most 1000 e- | 809 | 906.58 e- | ff_hot | met | extracted core |
 | Gain change from 0 to 50 nA of detector leakage (leakage_gain_change) | at most 15 % | 2.101 | 2.5401 % | ss_cold | met | extracted core |
@@ -46,17 +46,17 @@ Figures from signoff run of commit ba87338. The netlist column says whether a ro
 | Gain through injection against gain through the diode model (injection_match) | -3 to 3 % | 1.171 | 1.4421 % | ff_hot | met | extracted core |
 | Gain through injection against the diode model, fixed-seed mismatch samples at typical (injection_match_mismatch) | -3 to 3 % | 0.8996 to 1.24 | 1.2402 % | tt sample 11 | met | extracted core |
 | Supply power, bench bias currents included (supply_power) | at most 2.2 mW | 1.764 | 1.7637 mW | tt | met | extracted core |
-| Model peak amplitude against the transistors for 5 fC (model_agreement) | -5 to 5 % | not measured |  |  | not measured |  |
+| Model peak amplitude against the transistors for 5 fC (model_agreement) | -5 to 5 % | -1.074 | -1.6084 % | ff_cold | met | model beside the extracted core |
 | ENC at most 600 electrons at typical (enc_stretch) | at most 600 e- | 809 | 808.98 e- | tt | missed (stretch) | extracted core |
 | VDD to shaper output rejection at 100 kHz, stretch (supply_rejection_stretch) | at least 40 dB | 29.8 | 27.678 dB | ff_hot | missed (stretch) | extracted core |
 | CSA loop phase margin, detector attached and detached (csa_phase_margin) | at least 45 deg | 59.98 to 83.9 | 57.838 deg | ss_hot | met | extracted core |
 | Shaper op-amp loop phase margin (shaper_phase_margin) | at least 45 deg | 66.12 | 62.086 deg | ff_hot | met | extracted core |
 | One hit for 5 fC after VDD ramps up from zero (startup_hit) | exactly 1 | 1 | 1 | tt | met | extracted core |
-| Self-checking sequencer bench failures (sequencer_bench) | exactly 0 | not measured |  |  | not measured |  |
-| Outputs unknown after reset (sequencer_reset) | exactly 0 | not measured |  |  | not measured |  |
-| Detailed-route violations of the sequencer (sequencer_route) | exactly 0 | not measured |  |  | not measured |  |
-| Worst setup slack at slow and fast corners (sequencer_setup_slack) | at least 0 ns | not measured |  |  | not measured |  |
-| Worst hold slack at slow and fast corners (sequencer_hold_slack) | at least 0 ns | not measured |  |  | not measured |  |
+| Self-checking sequencer bench failures (sequencer_bench) | exactly 0 | 0 | 0 | tt | met | RTL in Icarus |
+| Outputs unknown after reset (sequencer_reset) | exactly 0 | 0 | 0 | tt | met | RTL in Icarus |
+| Detailed-route violations of the sequencer (sequencer_route) | exactly 0 | 0 | 0 | tt | met | routed netlist |
+| Worst setup slack at slow and fast corners (sequencer_setup_slack) | at least 0 ns | 1.375 | 1.3748 ns | tt | met | routed netlist |
+| Worst hold slack at slow and fast corners (sequencer_hold_slack) | at least 0 ns | 0.142 | 0.142 ns | tt | met | routed netlist |
 | One hit for 20 fC through the diode model with no leakage (hit_20fc_no_leakage) | exactly 1 | 1 | 1 | tt | met | extracted core |
 | One hit for 20 fC through the diode model with 50 nA of leakage (hit_20fc_full_leakage) | exactly 1 | 1 | 1 | tt | met | extracted core |
 | VDD to shaper output rejection at 100 kHz, fixed-seed mismatch samples at typical (supply_rejection_mismatch) | at least 30 dB | 28.34 to 32.71 | 28.338 dB | tt sample 12 | missed | extracted core |
