@@ -11,8 +11,8 @@
 `timescale 1ns / 1ps
 
 module olecs_model #(
-    // Defaults are the tt fit on the extracted core, printed by signoff sim of the model bench at
-    // tt (benches/model.py) in its five-corner run of the working tree.
+    // Defaults are the tt fit on the extracted core, rounded, as the model bench (benches/model.py)
+    // printed it in the signoff run of commit d71977f.
     // core: csa_out deviation, positive for positive charge
     parameter real CF_FF = 197.08,
     parameter real TAU_RISE_NS = 125.45,

@@ -107,8 +107,8 @@ signoff/pending, which CI prints.
 | vref_csa | bench voltage | 0.35 V | reference side of the CSA input pair, sets the level of in |
 | vref_krum | bench voltage | 0.45 V | Krummenacher reference, sets the csa_out baseline |
 | vref_sh | bench voltage | 0.60 V | shaper baseline |
-| vth | bench voltage | vref_sh + 50 mV | comparator threshold, about 2.5 fC |
-| vinj_lo, vinj_hi | bench voltages | 0.20 V, 0.20 V + step | injection levels, with a step of at most 0.4 V, or 20 fC where the kit's Cinj is low (0.44 V at ff) |
+| vth | bench voltage | vref_sh + 50 mV | comparator threshold; shout trips half the hysteresis above it, so a hit needs about 3 fC at tt (doc/scurve.md) |
+| vinj_lo, vinj_hi | bench voltages | 0.20 V, 0.20 V + step | injection levels, with a step of at most 0.4 V, or up to 0.44 V at ff, where 20 fC needs it |
 | ibias_csa, ibias_krum | bench currents | 20 uA, 100 nA | into NMOS diodes in the core |
 | ibias_sh, ibias_cmp | bench currents | 10 uA, 5 uA | into NMOS diodes in the shaper and the comparator |
 | strobe | digital input | 0 or vdd | a rising edge injects Cinj x step, the falling edge the opposite charge |
