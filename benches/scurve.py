@@ -59,12 +59,9 @@ def deck(header, netlist):
 
 
 def run_channel(folder):
-    (folder / "scurve.sp").write_text(deck(os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"]))
-    done = subprocess.run(["ngspice", "-b", "scurve.sp"], cwd=folder, capture_output=True, text=True)
-    log = done.stdout + done.stderr
-    (folder / "scurve.log").write_text(log)
-    if done.returncode or re.search(r"^\s*Error", log, re.M):
-        raise SystemExit(f"scurve: ngspice failed, see {folder / 'scurve.log'}")
+    text = deck(os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"])
+    (folder / "scurve.sp").write_text(text)
+    log = model_bench.run_decks(folder, {"scurve": text})["scurve"]
     match = re.search(r"^cinj_ff\s*=\s*([-+0-9.eE]+)\s*$", log, re.M)
     if not match:
         raise SystemExit("scurve: no Cinj in the bisection log")
