@@ -134,8 +134,9 @@ writes a strobe count and a period, sets the injection step on vinj_hi and write
 sequencer then holds strobe low for one whole period, so that the channel sees a clean baseline,
 fires the strobes with strobe high for the first half of each period, and asserts done with the
 hit count. A hit is counted at most once per strobe, from a two-flop synchroniser on hit, and
-only while strobe is high. The falling edge injects the opposite charge, and above about 6 fC
-the positive lobe of its pulse, a few microseconds later, crosses the threshold too.
+only while strobe is high. The falling edge injects the opposite charge, and at 20 fC the
+positive lobe of its pulse, a few microseconds later, crosses the threshold too (the testmode
+bench sees one such hit after every strobe, at every corner).
 
 A period whose low half is shorter than 20 us (1000 cycles) is refused, so that the channel
 settles between strobes: busy never rises and the refused bit is set. A start while busy is
