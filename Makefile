@@ -30,7 +30,7 @@ mc:
 # operating points of every stack, written to doc/operating_points.rst
 optable:
 	signoff sim $(CONFIG) optable --corner tt,ss_cold --samples 0 --schematic --out build/optable
-	$(PYTHON) scripts/optable.py --collect build/optable tt,ss_cold "signoff sim of commit $$(git describe --always --dirty)" > doc/operating_points.rst
+	$(PYTHON) scripts/optable.py --collect build/optable tt,ss_cold "signoff sim of commit $(COMMIT)" > doc/operating_points.rst
 
 # the tester and the sequencer for the testmode bench, which a deck cannot compile
 $(TESTMODE_VVP): benches/testmode_tester.sv rtl/olecs_sequencer.sv
@@ -76,7 +76,7 @@ crossings:
 	status=0; \
 	signoff sim crossings/olecs.toml $(CROSSING_BENCHES) --corner $(CROSSINGS) --samples 0 $(CROSSINGS_OPTIONS) -j $(CORES) --out $(CROSSINGS_RUN)/channel || status=$$?; \
 	signoff sim crossings/olecs_core.toml core --corner $(CROSSINGS) --samples 0 $(CROSSINGS_OPTIONS) -j $(CORES) --out $(CROSSINGS_RUN)/core || status=$$?; \
-	$(PYTHON) scripts/crossings_table.py "signoff sim of commit $$(git describe --always --dirty)" \
+	$(PYTHON) scripts/crossings_table.py "signoff sim of commit $(COMMIT)" \
 	  crossings/olecs.toml $(CROSSINGS_RUN)/channel crossings/olecs_core.toml $(CROSSINGS_RUN)/core --output doc/crossings.rst || exit $$?; \
 	exit $$status
 

@@ -84,12 +84,17 @@ def shaper_deck(header, netlist):
         ".endc", ".end", ""])
 
 
+def channel_lines(title, header, netlist, libraries=("detector.sp", "bias.sp", "harness.sp")):
+    """Title, includes and supply of a deck around the whole channel and its bench harness."""
+    return [title, f".include {header}", f".include {netlist}", f".include {ROOT / 'cells' / 'olecs.sp'}",
+            *(f".include {LIBRARY / name}" for name in libraries),
+            "Vsupply supply 0 {vdd}", "Rsupply supply vdd 1"]
+
+
 def channel_deck(header, netlist):
     return "\n".join([
-        "* Transistor channel beside the model: 5 fC through the detector with 5 nA of leakage",
-        f".include {header}", f".include {netlist}", f".include {ROOT / 'cells' / 'olecs.sp'}",
-        *(f".include {LIBRARY / name}" for name in ("detector.sp", "bias.sp", "harness.sp")),
-        "Vsupply supply 0 {vdd}", "Rsupply supply vdd 1",
+        *channel_lines("* Transistor channel beside the model: 5 fC through the detector with 5 nA of leakage",
+                       header, netlist),
         f".param leak_na=5 cdet=20p charge_fc={CHARGE_FC:g} tcharge=2u",
         ".param step=0 threshold=0.05 strobe_on=0 tstrobe=2u strobe_width=20u",
         ".control", "set num_threads=1", "save v(shout)",

@@ -27,12 +27,9 @@ MODEL_EVENTS = 150
 
 
 def deck(header, netlist):
-    library = ROOT / "benches" / "lib"
     lines = [
-        f"* S-curve bisection at {os.environ.get('SIGNOFF_CORNER', 'one corner')}",
-        f".include {header}", f".include {netlist}", f".include {ROOT / 'cells' / 'olecs.sp'}",
-        *(f".include {library / name}" for name in ("detector.sp", "bias.sp", "harness.sp", "measures.sp")),
-        "Vsupply supply 0 {vdd}", "Rsupply supply vdd 1",
+        *model_bench.channel_lines(f"* S-curve bisection at {os.environ.get('SIGNOFF_CORNER', 'one corner')}",
+                                   header, netlist, ("detector.sp", "bias.sp", "harness.sp", "measures.sp")),
         "Vmim mim 0 dc 0 ac 1", "Xmim mim 0 sky130_fd_pr__cap_mim_m3_1 w=5 l=5",
         ".param leak_na=5 cdet=20p charge_fc=0 tcharge=2u",
         ".param step=0 threshold=0.05 strobe_on=1 tstrobe=2u strobe_width=20u",
