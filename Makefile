@@ -18,17 +18,19 @@ COMMIT = $$(git describe --always --dirty)
 .PHONY: typ corners mc optable results layout layout_png pex crossings scurve datasheet test unit signoff clean
 
 # 5 fC through the detector with 5 nA of leakage
-typ:
+# Every target that simulates the channel draws the core first, because signoff
+# simulates its extracted netlist and stops without the GDS.
+typ: layout
 	signoff sim $(CONFIG) channel --corner tt --samples 0 --out build/typ
 
-corners:
+corners: layout
 	signoff sim $(CONFIG) channel --corner $(CORNERS) --samples 0 --out build/corners
 
-mc:
+mc: layout
 	signoff sim $(CONFIG) channel --corner tt --samples 16 --out build/mc
 
 # operating points of every stack, written to doc/operating_points.rst
-optable:
+optable: layout
 	signoff sim $(CONFIG) optable --corner tt,ss_cold --samples 0 --schematic --out build/optable
 	$(PYTHON) scripts/optable.py --collect build/optable tt,ss_cold "signoff sim of commit $(COMMIT)" > doc/operating_points.rst
 
@@ -72,7 +74,7 @@ pex: layout
 # the block benches once at the crossings of the specification's ranges, outside CI
 # A missed row still writes doc/crossings.rst and then fails the target. The core is simulated
 # extracted; CROSSINGS_OPTIONS=--schematic takes its schematic instead.
-crossings:
+crossings: layout
 	status=0; \
 	signoff sim crossings/olecs.toml $(CROSSING_BENCHES) --corner $(CROSSINGS) --samples 0 $(CROSSINGS_OPTIONS) -j $(CORES) --out $(CROSSINGS_RUN)/channel || status=$$?; \
 	signoff sim crossings/olecs_core.toml core --corner $(CROSSINGS) --samples 0 $(CROSSINGS_OPTIONS) -j $(CORES) --out $(CROSSINGS_RUN)/core || status=$$?; \
@@ -94,7 +96,7 @@ scurve: layout
 # Each run folder holds the commit it was made of, and the datasheet names it.
 CHANNEL_RUN ?= build/results
 CORE_RUN ?= build/results_core
-datasheet: build/venv/plots
+datasheet: layout build/venv/plots
 	@test -f $(CHANNEL_RUN)/commit.txt -a -f $(CORE_RUN)/commit.txt || \
 	  { echo "datasheet: no sign-off run in $(CHANNEL_RUN) and $(CORE_RUN); run make results first"; exit 1; }
 	@test -f build/scurve/commit.txt || { echo "datasheet: run make scurve first"; exit 1; }
@@ -111,7 +113,7 @@ build/venv/plots:
 unit:
 	$(PYTHON) -m pytest -q tests
 
-signoff: $(TESTMODE_VVP)
+signoff: layout $(TESTMODE_VVP)
 	signoff run $(CONFIG)
 
 # what CI runs: own tests, the core's layout, the whole sign-off of both configurations,

@@ -5,7 +5,10 @@
 * bias reference, 20 uA
 * lvt to match the fold sinks, which share this gate
 XMref ibias ibias vss vss sky130_fd_pr__nfet_01v8_lvt w=10 l=6 ad=2.9 as=2.9 pd=20.58 ps=20.58
-XMrefp pdiode ibias vss vss sky130_fd_pr__nfet_01v8_lvt w=10 l=6 ad=2.9 as=2.9 pd=20.58 ps=20.58
+XMrefp refc ibias vss vss sky130_fd_pr__nfet_01v8_lvt w=10 l=6 ad=2.9 as=2.9 pd=20.58 ps=20.58
+* The diode's drain follows vdd, so without this cascode the reference's own output
+* conductance put vdd ripple on pbias ahead of its filter.
+XMrefc pdiode ncasc refc vss sky130_fd_pr__nfet_01v8 w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
 XMpdiode pdiode pdiode vdd vdd sky130_fd_pr__pfet_01v8_lvt w=48 l=2 ad=13.92 as=13.92 pd=96.58 ps=96.58
 
 * PMOS gate filter, about 1 MOhm and 84 pF to vdd at tt
@@ -27,13 +30,15 @@ XCpb2 vdd pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=40 l=20 ad=11.6 as=11.6 pd
 XCpbf1 vdd pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=364 l=5 ad=105.56 as=105.56 pd=728.58 ps=728.58
 XCpbf2 vdd pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=208.6 l=5 ad=60.49 as=60.49 pd=417.78 ps=417.78
 XCpbf3 vdd pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=86.2 l=5 ad=25.00 as=25.00 pd=172.98 ps=172.98
-XCpbf4 vdd pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=345.8 l=5 ad=100.28 as=100.28 pd=692.18 ps=692.18
+XCpbf4 vdd pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=338 l=5 ad=98.02 as=98.02 pd=676.58 ps=676.58
 * the largest area in two halves, because the models stop at W = 1010 um
-XCpbf5 vdd pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=697.5 l=5 ad=202.28 as=202.28 pd=1395.58 ps=1395.58
-XCpbf6 vdd pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=697.5 l=5 ad=202.28 as=202.28 pd=1395.58 ps=1395.58
+XCpbf5 vdd pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=678.6 l=5 ad=196.79 as=196.79 pd=1357.78 ps=1357.78
+XCpbf6 vdd pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=678.6 l=5 ad=196.79 as=196.79 pd=1357.78 ps=1357.78
 
-* follower cascode gate, filtered to vss
-XMcnsrc ncdiode pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=14 l=2 ad=2.9 as=2.9 pd=20.58 ps=20.58
+* cascode gate for the follower and the reference, filtered to vss
+* fed from the tail cascode's diode, not from pbias, because the reference cascode needs
+* ncasc before pbias can carry current
+XMcnsrc ncdiode tcdiode vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2.6 l=4 ad=0.75 as=0.75 pd=5.78 ps=5.78
 XMcndiode ncdiode ncdiode vss vss sky130_fd_pr__nfet_01v8 w=1 l=7.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XRnc1 ncdiode nc1 vss sky130_fd_pr__res_high_po_0p35 l=250
 XRnc2 nc1 nc2 vss sky130_fd_pr__res_high_po_0p35 l=250
@@ -103,6 +108,12 @@ XMbsrc_ref gate_ref pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=19.2 l=4 ad=5.57
 * wide and in weak inversion, so that the fold node stays under 0.5 V at ss_cold
 XMboost_out gate_out fold_out vss vss sky130_fd_pr__nfet_01v8_lvt w=40 l=2 ad=11.6 as=11.6 pd=80.58 ps=80.58
 XMboost_ref gate_ref fold_ref vss vss sky130_fd_pr__nfet_01v8_lvt w=40 l=2 ad=11.6 as=11.6 pd=80.58 ps=80.58
+* boost gate capacitors, about 0.8 pF each
+* Without them each boost loop crossed near 60 to 120 MHz, where the fold node's own pole sits,
+* and kept only 2 to 27 deg of margin. They put the crossing near 12 MHz, still ten times the
+* CSA's own.
+XCboost_out vss gate_out vss vss sky130_fd_pr__nfet_01v8 w=10 l=10 ad=2.9 as=2.9 pd=20.58 ps=20.58
+XCboost_ref vss gate_ref vss vss sky130_fd_pr__nfet_01v8 w=10 l=10 ad=2.9 as=2.9 pd=20.58 ps=20.58
 
 * cascoded PMOS mirror load, 60 uA per branch
 * L = 1.2 for a low Vdsat. At ff_hot the load's Vsg (0.53 V) has to cover the Vdsat of both

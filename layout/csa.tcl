@@ -488,16 +488,18 @@ proc olecs_csa::build {} {
     set sink_w 15;     set sink_l 6;      set sink_units 6
     set cn_w 10;       set cn_l 1;        set cn_units 2
     set boost_w 10;    set boost_l 2;     set boost_units 2
+    set bcap_w 10;     set bcap_l 10
     set load_w 10;     set load_l 2;      set load_units 4
     set cp_w 10;       set cp_l 1.2;      set cp_units 8
     set bsrc_w 4.8;    set bsrc_l 4;      set bsrc_units 2
     set fsrc_w 5;      set fsrc_l 2;      set fsrc_nf 4
-    set cnsrc_w 7;     set cnsrc_l 2;     set cnsrc_nf 2
+    set cnsrc_w 2.6;   set cnsrc_l 4;     set cnsrc_nf 1
     set pdiode_w 6;    set pdiode_l 2;    set pdiode_nf 8
     set cpdiode_w 0.42; set cpdiode_l 1.05; set cpdiode_nf 1
     set tcsrc_w 1;     set tcsrc_l 2;     set tcsrc_nf 1
     set ref_w 10;      set ref_l 6;       set ref_nf 1
     set refp_w 10;     set refp_l 6;      set refp_nf 1
+    set refc_w 10;     set refc_l 1;      set refc_nf 2
     set tcsink_w 2.5;  set tcsink_l 6;    set tcsink_nf 1
     set cpsink_w 10;   set cpsink_l 1;    set cpsink_nf 1
     set cndiode_w 1;   set cndiode_l 7.5; set cndiode_nf 1
@@ -566,7 +568,7 @@ proc olecs_csa::build {} {
         }
     }
     lappend units [list $pfet $fsrc_w $fsrc_l $fsrc_nf pbias t fbias s vdd]
-    lappend units [list $pfet $cnsrc_w $cnsrc_l $cnsrc_nf pbias t ncdiode s vdd]
+    lappend units [list $pfet $cnsrc_w $cnsrc_l $cnsrc_nf tcdiode t ncdiode s vdd]
     lappend units [list $pfet $pdiode_w $pdiode_l $pdiode_nf pdiode b pdiode t vdd]
     lappend units [list $pfet $cpdiode_w $cpdiode_l $cpdiode_nf pcdiode b pcdiode t vdd]
     lappend units [list $pfet $tcsrc_w $tcsrc_l $tcsrc_nf tcdiode b tcdiode t vdd]
@@ -612,14 +614,15 @@ proc olecs_csa::build {} {
     # NMOS references and follower sink
     set units {}
     lappend units [list $nlvt $ref_w $ref_l $ref_nf ibias b ibias t vss]
-    lappend units [list $nlvt $refp_w $refp_l $refp_nf ibias b pdiode t vss]
+    lappend units [list $nlvt $refp_w $refp_l $refp_nf ibias b refc s vss]
+    lappend units [list $nfet $refc_w $refc_l $refc_nf ncasc b pdiode t refc]
     lappend units [list $nlvt $tcsink_w $tcsink_l $tcsink_nf ibias b tcdiode t vss]
     lappend units [list $nfet $cpsink_w $cpsink_l $cpsink_nf fbias b pcdiode t vss]
     lappend units [list $nfet $cndiode_w $cndiode_l $cndiode_nf ncdiode b ncdiode t vss]
     lappend units [list $nfet $fdiode_w $fdiode_l $fdiode_nf fbias b fbias t vss]
     lappend units [list $nfet $fsink_w $fsink_l $fsink_nf fbias b out t vss]
-    set r [mosrow $x0 $y n vss $units {{vss -0.3 0.3}} \
-        {ibias pdiode tcdiode pcdiode ncdiode fbias out} {ibias fbias ncdiode}]
+    set r [mosrow $x0 $y n vss $units {{vss -0.3 0.3} {refc 1.5 2.5}} \
+        {ibias pdiode tcdiode pcdiode ncdiode fbias out} {ibias fbias ncdiode ncasc}]
     set xmax [expr {max($xmax, [lindex $r 0])}]
     set follower_east [expr {max($follower_east, [lindex $r 0])}]
     set y [expr {[lindex $r 1] + $gap}]
@@ -638,6 +641,8 @@ proc olecs_csa::build {} {
         lappend units [list $nlvt $boost_w $boost_l 2 fold_ref t gate_ref s vss]
         lappend units [list $nlvt $boost_w $boost_l 2 fold_out b gate_out s vss]
     }
+    lappend units [list $nfet $bcap_w $bcap_l 1 gate_out b vss s vss]
+    lappend units [list $nfet $bcap_w $bcap_l 1 gate_ref t vss s vss]
     set stripes {{high -4.35 -3.45} {fold_out -3.05 -2.15} {gate_out -1.75 -0.85} {vss -0.45 0.45}
                  {gate_ref 0.85 1.75} {fold_ref 2.15 3.05} {mirror 3.45 4.35}}
     set r [mosrow $x0 $y n vss $units $stripes {gate_ref fold_ref} {gate_out fold_out}]

@@ -3,13 +3,14 @@
 
 Usage: datasheet.py CHANNEL_RUN CORE_RUN CURVES_RUN SCURVE_RUN OUTPUT PICTURES
 CHANNEL_RUN and CORE_RUN are `signoff run` folders of signoff/olecs.toml and
-signoff/olecs_core.toml (the gain curves come from the first), CURVES_RUN a
-`signoff sim` folder of the pulse and noise_cdet benches at the corners, SCURVE_RUN
-one of the scurve bench, OUTPUT the Markdown file and PICTURES the folder of its PNG
-plots. Each run folder holds commit.txt, the commit that it was made of.
+signoff/olecs_core.toml (the gain curves and the supply rejection sweeps come from
+the first), CURVES_RUN a `signoff sim` folder of the pulse and noise_cdet benches at
+the corners, SCURVE_RUN one of the scurve bench, OUTPUT the Markdown file and PICTURES
+the folder of its PNG plots. Each run folder holds commit.txt, the commit that it was made of.
 """
 
 import csv
+import math
 import re
 import sys
 from pathlib import Path
@@ -79,6 +80,38 @@ def waveform(path):
     return times, levels
 
 
+def rejection(path):
+    """(kHz, dB) columns of a sweep file written by the psrr bench, frequencies rising."""
+    path = Path(path)
+    if not path.is_file():
+        raise SystemExit(f"datasheet: no rejection sweep {path}")
+    frequencies, levels = [], []
+    for line in path.read_text().splitlines():
+        words = line.split()
+        if not words:
+            continue
+        try:
+            frequency, level = float(words[-2]), float(words[-1])
+        except (IndexError, ValueError):
+            raise SystemExit(f"datasheet: unreadable line in {path}: {line}") from None
+        if not (math.isfinite(frequency) and math.isfinite(level)) or frequency <= 0:
+            raise SystemExit(f"datasheet: {path} holds a point that is not a number: {line}")
+        if frequencies and frequency <= frequencies[-1]:
+            raise SystemExit(f"datasheet: the frequencies of {path} do not rise at {line}")
+        frequencies.append(frequency)
+        levels.append(level)
+    if len(frequencies) < 2:
+        raise SystemExit(f"datasheet: {path} holds no sweep")
+    return frequencies, levels
+
+
+def worst_rejection(path):
+    """(dB, kHz) of the least rejection in a sweep file, the higher frequency on a tie as in the bench."""
+    frequencies, levels = rejection(path)
+    index = max(range(len(levels)), key=lambda point: (-levels[point], frequencies[point]))
+    return levels[index], frequencies[index]
+
+
 def commit(folder):
     """The commit that a run folder was made of, from the commit.txt that the Makefile writes."""
     path = Path(folder) / "commit.txt"
@@ -141,6 +174,42 @@ def plot_enc(curves, picture):
         axes.axhline(1000, color="red", linewidth=0.8, linestyle="--", label="specified limit at 20 pF")
     plot(picture, "ENC against detector capacitance, 5 nA, 1 us peaking", "detector capacitance (pF)",
          "ENC (electrons rms)", draw)
+
+
+def rejection_limit(config="signoff/olecs.toml"):
+    """The supply_rejection row's bound in dB, so that the plot follows the specification."""
+    found = [row["min"] for row in results_table.rows(config) if row["name"] == "supply_rejection"]
+    if len(found) != 1:
+        raise SystemExit(f"datasheet: {config} has no single supply_rejection row with a minimum")
+    return found[0]
+
+
+def plot_rejection(channel_run, picture):
+    def draw(axes):
+        for corner in CORNERS:
+            frequencies, levels = rejection(corner_log(channel_run, "psrr", corner, "psrr.txt"))
+            axes.plot(frequencies, levels, label=CONDITIONS[corner], linewidth=1.2)
+        axes.axhline(rejection_limit(), color="red", linewidth=0.8, linestyle="--", label="specified limit")
+        axes.axvline(100, color="black", linewidth=0.8, linestyle=":", label="100 kHz, where the row reads")
+        axes.set_xscale("log")
+        axes.set_xlim(10, 1000)
+    plot(picture, "Supply rejection from vdd to shout, detector attached", "frequency (kHz)",
+         "rejection (dB)", draw)
+
+
+def rejection_table(channel_run):
+    """Markdown table of the 100 kHz figure and the sweep's worst point at each corner."""
+    text = ["| Corner | At 100 kHz (dB) | Worst (dB) | At (kHz) |", "|---|---|---|---|"]
+    for corner in CORNERS:
+        sweep, log = corner_log(channel_run, "psrr", corner, "psrr.txt"), corner_log(channel_run, "psrr", corner)
+        level, frequency = worst_rejection(sweep)
+
+        # A sweep file left from another run would plot the wrong curve, so it must agree with the log.
+        printed = one(log, "psrr_worst_db"), one(log, "psrr_worst_khz")
+        if not all(math.isclose(found, logged, rel_tol=1e-6) for found, logged in zip((level, frequency), printed)):
+            raise SystemExit(f"datasheet: {sweep} and {log} disagree on the worst rejection")
+        text.append(f"| {CONDITIONS[corner]} | {one(log, 'psrr_db'):.1f} | {level:.1f} | {frequency:.0f} |")
+    return "\n".join(text)
 
 
 def scurve_points(path):
@@ -223,6 +292,7 @@ def write(channel_run, core_run, curves, scurve_run, output, pictures):
     plot_gain(channel_run, pictures / "gain.png")
     plot_enc(curves, pictures / "enc.png")
     plot_scurve(scurve_run, pictures / "scurve.png")
+    plot_rejection(channel_run, pictures / "psrr.png")
 
     tt_pulse = corner_log(curves, "pulse", "tt")
     tt_scurve = corner_log(scurve_run, "scurve", "tt", "command.log")
@@ -287,6 +357,20 @@ shout over the gain per electron from a 5 fC transient at the same capacitance. 
 {netlist(curves)}, noise_cdet bench of the {curves_run} at the five corners.
 
 ![ENC against detector capacitance]({relative(pictures / "enc.png")})
+
+## Supply rejection against frequency
+
+The supply rejection row reads the ripple from vdd to shout at 100 kHz alone, with the detector
+attached. The supply reaches shout through the CSA, the Krummenacher network and the shaper, and
+because these paths differ in phase they can cancel near one frequency and add beside it. The psrr
+bench therefore also sweeps from 10 kHz to 1 MHz at 40 points a decade, and the table gives the
+100 kHz figure beside the least rejection of the sweep and its frequency. The dashed line is the
+row's limit of {rejection_limit():.0f} dB. Source: {netlist(channel_run)}, psrr bench of the {signoff_run}
+at the five corners.
+
+{rejection_table(channel_run)}
+
+![Supply rejection against frequency]({relative(pictures / "psrr.png")})
 
 ## Threshold and s-curve
 

@@ -68,3 +68,50 @@ def test_a_run_names_its_commit_or_fails(tmp_path):
     (tmp_path / "commit.txt").write_text("\n")
     with pytest.raises(SystemExit, match="one commit"):
         datasheet.commit(tmp_path)
+
+
+def sweep_file(path, points):
+    """A sweep in the bench's layout: the frequency in Hz, then kHz and dB."""
+    path.write_text("".join(f" {khz * 1e3:e} {khz:e} {level:e} \n" for khz, level in points))
+    return path
+
+
+def test_rejection_sweep_and_its_worst_point(tmp_path):
+    path = sweep_file(tmp_path / "psrr.txt", [(10, 43.1), (31.6, 32.9), (100, 29.8), (316, 23.6), (1000, 17.6)])
+    frequencies, levels = datasheet.rejection(path)
+    assert frequencies == pytest.approx([10, 31.6, 100, 316, 1000]) and levels[2] == pytest.approx(29.8)
+    assert datasheet.worst_rejection(path) == pytest.approx((17.6, 1000))
+
+
+def test_worst_rejection_in_either_order(tmp_path):
+    # a null at 100 kHz, with the least rejection below it in one file and above it in the other
+    falling = sweep_file(tmp_path / "falling.txt", [(10, 30.5), (50, 22.0), (100, 50.8), (500, 25.0), (1000, 26.0)])
+    rising = sweep_file(tmp_path / "rising.txt", [(10, 26.0), (50, 25.0), (100, 50.8), (500, 22.0), (1000, 30.5)])
+    assert datasheet.worst_rejection(falling) == pytest.approx((22.0, 50))
+    assert datasheet.worst_rejection(rising) == pytest.approx((22.0, 500))
+    tie = sweep_file(tmp_path / "tie.txt", [(10, 30.0), (50, 22.0), (500, 22.0), (1000, 30.0)])
+    assert datasheet.worst_rejection(tie) == pytest.approx((22.0, 500))
+
+
+def test_a_missing_or_garbled_sweep_fails(tmp_path):
+    path = tmp_path / "psrr.txt"
+    with pytest.raises(SystemExit, match="no rejection sweep"):
+        datasheet.worst_rejection(path)
+    path.write_text("")
+    with pytest.raises(SystemExit, match="holds no sweep"):
+        datasheet.worst_rejection(path)
+    sweep_file(path, [(10, 40.0)])
+    with pytest.raises(SystemExit, match="holds no sweep"):
+        datasheet.worst_rejection(path)
+    path.write_text(" 1.0e+04 1.0e+01 4.3e+01\n 1.1e+04 1.1e+01 Error:\n")
+    with pytest.raises(SystemExit, match="unreadable line"):
+        datasheet.worst_rejection(path)
+    path.write_text(" 1.0e+04 1.0e+01 4.3e+01\n 4.2e+01\n")
+    with pytest.raises(SystemExit, match="unreadable line"):
+        datasheet.worst_rejection(path)
+    sweep_file(path, [(10, 40.0), (20, float("nan"))])
+    with pytest.raises(SystemExit, match="not a number"):
+        datasheet.worst_rejection(path)
+    sweep_file(path, [(20, 40.0), (10, 30.0)])
+    with pytest.raises(SystemExit, match="do not rise"):
+        datasheet.worst_rejection(path)
