@@ -23,6 +23,8 @@ XRpb3 pb2 pb3 vdd sky130_fd_pr__res_high_po_0p35 l=250
 XRpb4 pb3 pbias vdd sky130_fd_pr__res_high_po_0p35 l=250
 XCpb1 vdd pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=40 l=20 ad=11.6 as=11.6 pd=80.58 ps=80.58
 XCpb2 vdd pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=40 l=20 ad=11.6 as=11.6 pd=80.58 ps=80.58
+* in the bias row, where the filter banks take pbias from
+XCpb3 vdd pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=9.6 l=5 ad=2.78 as=2.78 pd=19.78 ps=19.78
 * PMOS capacitors in the free area of the layout
 * Any wiring from pbias to a net that does not follow vdd pulls the gate off vdd by its share
 * of the filter capacitance, so these add about 63 pF at tt to dilute what the extraction
@@ -103,8 +105,11 @@ XMcn_out high gate_out fold_out vss sky130_fd_pr__nfet_01v8 w=40 l=1 ad=11.6 as=
 XMcn_ref mirror gate_ref fold_ref vss sky130_fd_pr__nfet_01v8 w=40 l=1 ad=11.6 as=11.6 pd=80.58 ps=80.58
 
 * cascode boost, 4 uA each
-XMbsrc_out gate_out pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=19.2 l=4 ad=5.57 as=5.57 pd=39 ps=39
-XMbsrc_ref gate_ref pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=19.2 l=4 ad=5.57 as=5.57 pd=39 ps=39
+* The boost loads and the follower sink take their gate from the diode, not from the filtered
+* pbias. Their gate-drain capacitance to quiet nets pulled pbias off vdd, and the diode now
+* carries a cascoded reference current with little ripple of its own.
+XMbsrc_out gate_out pdiode vdd vdd sky130_fd_pr__pfet_01v8_lvt w=19.2 l=4 ad=5.57 as=5.57 pd=39 ps=39
+XMbsrc_ref gate_ref pdiode vdd vdd sky130_fd_pr__pfet_01v8_lvt w=19.2 l=4 ad=5.57 as=5.57 pd=39 ps=39
 * wide and in weak inversion, so that the fold node stays under 0.5 V at ss_cold
 XMboost_out gate_out fold_out vss vss sky130_fd_pr__nfet_01v8_lvt w=40 l=2 ad=11.6 as=11.6 pd=80.58 ps=80.58
 XMboost_ref gate_ref fold_ref vss vss sky130_fd_pr__nfet_01v8_lvt w=40 l=2 ad=11.6 as=11.6 pd=80.58 ps=80.58
@@ -136,7 +141,7 @@ XMfollow fdrain high out vss sky130_fd_pr__nfet_03v3_nvt w=1.5 l=0.9 ad=0.435 as
 * native cascode on the follower drain, so its output conductance no longer sees vdd
 XMfcasc vdd ncasc fdrain vss sky130_fd_pr__nfet_03v3_nvt w=20 l=0.9 ad=5.8 as=5.8 pd=40.58 ps=40.58
 * the sink runs at low overdrive because csa_out swings down to 0.2 V
-XMfsrc fbias pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=2 ad=5.8 as=5.8 pd=40.58 ps=40.58
+XMfsrc fbias pdiode vdd vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=2 ad=5.8 as=5.8 pd=40.58 ps=40.58
 XMfdiode fbias fbias vss vss sky130_fd_pr__nfet_01v8 w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
 XMfsink out fbias vss vss sky130_fd_pr__nfet_01v8 w=40 l=1 ad=11.6 as=11.6 pd=80.58 ps=80.58
 

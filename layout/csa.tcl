@@ -508,6 +508,7 @@ proc olecs_csa::build {} {
     set fcasc_w 10;    set fcasc_l 0.9;   set fcasc_nf 2
     set follow_w 1.5;  set follow_l 0.9;  set follow_nf 1
     set moscap_w 20;   set moscap_l 20;   set moscap_nf 2
+    set pbcap_w 4.8;   set pbcap_l 5
     set res_segments 40; set res_seglength 25
     set comp_size 19.93; set trim_size 15; set mim_strip 1.6
     set filter_l 5
@@ -564,14 +565,15 @@ proc olecs_csa::build {} {
     set units {}
     foreach side {gate_out gate_ref gate_ref gate_out} {
         for {set k 0} {$k < $bsrc_units / 2} {incr k} {
-            lappend units [list $pfet $bsrc_w $bsrc_l 2 pbias t $side s vdd]
+            lappend units [list $pfet $bsrc_w $bsrc_l 2 pdiode t $side s vdd]
         }
     }
-    lappend units [list $pfet $fsrc_w $fsrc_l $fsrc_nf pbias t fbias s vdd]
+    lappend units [list $pfet $fsrc_w $fsrc_l $fsrc_nf pdiode t fbias s vdd]
     lappend units [list $pfet $cnsrc_w $cnsrc_l $cnsrc_nf tcdiode t ncdiode s vdd]
     lappend units [list $pfet $pdiode_w $pdiode_l $pdiode_nf pdiode b pdiode t vdd]
     lappend units [list $pfet $cpdiode_w $cpdiode_l $cpdiode_nf pcdiode b pcdiode t vdd]
     lappend units [list $pfet $tcsrc_w $tcsrc_l $tcsrc_nf tcdiode b tcdiode t vdd]
+    lappend units [list $pfet $pbcap_w $pbcap_l 2 pbias t vdd s vdd]
     set stripes {{gate_out -2.2 -1.7} {fbias -1.2 -0.7} {vdd -0.15 0.15} {ncdiode 0.7 1.2} {gate_ref 1.7 2.2}}
     set first [llength $lines]
     set r [mosrow $x0 $y p vdd $units $stripes {pbias pdiode pcdiode tcdiode} {pdiode pcdiode tcdiode}]
@@ -813,7 +815,7 @@ proc olecs_csa::build {} {
     # Thin-oxide PMOS at the tail's Vgs gives about two and a half times a MIM's capacitance
     # per area and needs no met4, whose strips Magic couples to the substrate.
     set east [expr {$xeast - 1.7}]
-    set px1 [expr {$load_east + 3.0}]
+    set px1 [expr {max($load_east, $bias_east) + 3.0}]
     set c1x [expr {$res_east + 1.5}]
     set c2x [expr {$moscap_east + 1.0}]
     set banks [dict create]

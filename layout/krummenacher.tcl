@@ -27,12 +27,12 @@ namespace eval olecs_krummenacher {
     variable ref_w 1
     variable ref_l 8
 
-    # slow mirror and its degeneration, the eight 323 um segments drawn as one snake
+    # slow mirror and its degeneration, the eight 485 um segments drawn as one snake
     # Magic counts the snake's bends, so it extracts about 0.4% longer than the chain
     # in the netlist, inside the LVS tolerance.
     variable mirror_w 8
     variable mirror_l 4
-    variable degeneration_length 323
+    variable degeneration_length 485
     variable degeneration_segments 8
     variable degeneration_legs 63
 
