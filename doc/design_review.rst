@@ -265,3 +265,99 @@ bench, and the sequences below were worked through it.
      - Minor
      - A high half of zero cycles is refused as well.
      - None with the default parameter, where any period under 1999 cycles is refused first.
+
+Findings on the tail reference change
+-------------------------------------
+
+The extracted core missed the supply rejection row, so a change of the tail reference was
+written up on one page and reviewed against the specification and the plan alone, before
+anything was drawn. The proposal filtered the NMOS reference gate to vss, cascoded a 60 uA
+reference sink, drove the tail gate straight from a 10:1 replica, put a cascode and
+degeneration on the Krummenacher tail, and compensated the boost loops. The reviewer worked the
+cases by hand and with small ngspice decks on the kit's models. Only the cascoded reference
+sink and the boost compensation were built, together with two later changes inside the
+existing bias scheme. The boost loads and the follower sink are gated from the pbias diode, and
+the Krummenacher network's slow mirror has a longer degeneration. The rest is recorded in
+doc/notes/supply_rejection.md.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 28 28
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - V1
+     - The new reference cascode took its gate from ncasc, whose current source hangs on
+       pbias, so the reference could stay at zero current: after a 10 us vdd ramp at ss_cold it
+       was still off at 1 ms, with pbias at 1.603 V and only the bench's 20 uA flowing.
+     - Serious
+     - ncasc's source (XMcnsrc) is gated from tcdiode, which the NMOS reference feeds directly,
+       so nothing on the reference's path waits for pbias.
+     - The startup row (one hit 5 ms after a 10 us vdd ramp) at every corner on the extracted
+       core in signoff run.
+   * - V2
+     - The tail and its 960/1 cascode still turn vdd into tail current, because the common
+       source is held by the pair: 0.36 nA/V at csa_in at the slow, cold crossing, against a
+       budget of 0.45 nA/V for every path together.
+     - Serious
+     - Not fixed. A wider or regulated tail cascode was not tried in this round.
+     - The supply_rejection rows and the psrr_blocks bench (CSA path at each corner) in
+       signoff run; the row stays on signoff/pending.
+   * - V3
+     - The proposed nbias filter (about 1 MOhm on the fold sinks' 6.6 pF gates each) had its
+       corner at 5.3 kHz, so it let about three times more of the bench's 1 pF ripple through
+       to the tail than the pbias filter it replaced (0.15 against 0.048 nA/V at csa_in).
+     - Serious
+     - Not built. The pbias filter stays, and the bench's ripple now reaches it only through
+       the cascoded sink.
+     - The supply_rejection rows in signoff run.
+   * - V4
+     - A Krummenacher tail cascode biased from the replica stack leaves the tail out of
+       saturation at ss_cold: with 0.42 V across the stack the tail fell to 78 to 94 nA.
+     - Serious
+     - Not built. The Krummenacher tail is unchanged.
+     - ``make optable`` (doc/operating_points.rst) shows the tail's margin at ss_cold.
+   * - V5
+     - The start-up bench counts one hit at 5 ms and would pass a zero-current state that
+       leakage happens to release before then.
+     - Serious
+     - With V1 fixed no bias on the reference path depends on pbias, which the netlist shows
+       (XMrefc's gate ncasc, XMcnsrc's gate tcdiode, XMtcsink's gate ibias). No second ramp
+       rate was added.
+     - The startup row in signoff run.
+   * - V6
+     - 1 MOhm of Krummenacher tail degeneration divides the tail's transconductance by 2.0 to
+       2.4, not by 4.
+     - Moderate
+     - Not built.
+     - None.
+   * - V7
+     - The replica and reference sink add 5.5 nV/rtHz at the common source against 2.2 today,
+       so ENC at ff_hot would rise from 907 to about 909 e.
+     - Moderate
+     - Not built. A schematic trial of the whole scheme gave 918 e against 901 e.
+     - The enc row at every corner in signoff run.
+   * - V8
+     - Tail degeneration would take the tail's margin at ss_cold from 145 to about 48 mV unless
+       tcasc moves.
+     - Minor
+     - Not built.
+     - None.
+   * - V9
+     - With 1 pF on each boost gate the boost loops cross at 14 MHz or less, not near 20 MHz.
+     - Minor
+     - The capacitors are 10/10 nfet_01v8 (about 0.8 pF), and the crossing is stated as
+       simulated.
+     - The boost_out_phase_margin and boost_ref_phase_margin rows at every corner in signoff
+       run, and the boost_capacitor_missing fault.
+   * - V10
+     - Found by the boost_break bench before the review: both regulated-cascode boost loops
+       crossed at 53 to 121 MHz on the fold node's pole and kept 2.3 to 27 deg of margin.
+     - Serious
+     - A 10/10 nfet_01v8 capacitor from each boost gate to vss (doc/notes/csa.md, "Boost loop
+       stability").
+     - The boost rows at every corner in signoff run, and the boost_capacitor_missing fault,
+       which leaves the output side's capacitor out and must fail boost_out_phase_margin.

@@ -101,7 +101,7 @@ The 16 mismatch samples at tt now give 35.1 to 59.8 dB. The phase margin with 20
 
 The boost loops were first checked only through the CSA loop, whose margin they hardly touch. The boost_break bench breaks each of them at the boost's output (the cascode gate, gate_out or gate_ref) inside the closed CSA loop with 20 pF of detector, and it found both nearly unstable: 2.3 to 26.9 deg on the output side and 11.1 to 23.2 deg on the reference side, worst at the cold corners. Each loop has about 38 dB of gain, a first pole near 700 kHz at the gate node and a second one at the fold node, where the 1000 um input device's drain and the 180/6 sink hang, and it crossed between 53 and 121 MHz, right on that second pole. A test current into gate_out showed a 27 dB peak near 119 MHz at ff_cold, and the fold node rang there for about seven cycles after a kick. Our transient benches step at 5 to 20 ns and never saw it.
 
-Each gate node now carries a 10/10 nfet_01v8 capacitor to vss (about 0.8 pF at the gate's 1 V), which brings the crossing down to 9.6 to 14.8 MHz and the margin up to 78.5 to 81.5 deg at the five corners on the schematic (signoff sim of commit debc45f, schematic, no mismatch). The CSA's own margin with 20 pF fell by about 3 deg, to 53.8 deg at ss_cold. The capacitors hang between vss and nodes that are held to vss, so they add no supply path.
+Each gate node now carries a 10/10 nfet_01v8 capacitor to vss (about 0.8 pF at the gate's 1 V), which brings the crossing down to 9.5 to 14.6 MHz and the margin up to 79.1 to 82.0 deg at the five corners (signoff run of commit 9edf657). The CSA's own margin with 20 pF, taken from the extracted core's ports, is 55.2 to 59.6 deg in the same run, a few degrees below the figures before. The capacitors hang between vss and nodes that are held to vss, so they add no supply path.
 
 ## Headroom
 

@@ -25,7 +25,7 @@ The Krummenacher network makes 491 e of the 802 e. Even with that share at zero 
 
 **More Ma fingers.** With no leakage the network carries Ik/(N+1) into csa_in through Ma1 and the same out through the slow sink, where N is the number of Ma fingers, so more fingers on vss lower the DC current at csa_in. In weak inversion the fast feedback falls as 1/(N+1)² at the same tail, though, and tau_f grows with it. A longer tau_f loses less of the step to ballistic deficit, so the gain rises and crowds the 25 mV/fC limit at ff_hot. With 0.5/8 fingers, five fingers gave 24.40 mV/fC and six gave 24.94 mV/fC there. Wider fingers run deeper in weak inversion and have more transconductance at the same current. Six 4/8 fingers (Mb four fingers of 4/8 as well) give the same gain as today's four 0.5/8 fingers, and that is the best candidate.
 
-**More degeneration of the slow mirror.** Most of the sink's noise is the resistor's own (4kT/R), which at 2.58 MOhm equals the shot noise of 20 nA, so only a longer resistor helps. With six 4/8 fingers, 400, 480 and 560 um segments (323 um today) gave 862, 854 and 848 e at ff_hot. At the crossing the sink carries 59 nA with 50 nA of leakage, and the gain change from 0 to 50 nA there rose from 0.07% (323 um) to 1.2% (400 um), 9.4% (480 um) and 100% (560 um, the network no longer sinks the leakage). Mb keeps 69 mV of saturation margin with 323 um segments and 14 mV with 400 um, so the resistor cannot grow with wide fingers. Wide fingers need less Vsg, which lowers the common source and takes room from Mb.
+**More degeneration of the slow mirror.** Most of the sink's noise is the resistor's own (4kT/R), which at 2.58 MOhm equals the shot noise of 20 nA, so only a longer resistor helps. With six 4/8 fingers, 400, 480 and 560 um segments (323 um at the time; the segments were later made 485 um with the narrow fingers, see the supply rejection notes, section "Fifth attempt: the boost loads off pbias") gave 862, 854 and 848 e at ff_hot. At the crossing the sink carries 59 nA with 50 nA of leakage, and the gain change from 0 to 50 nA there rose from 0.07% (323 um) to 1.2% (400 um), 9.4% (480 um) and 100% (560 um, the network no longer sinks the leakage). Mb keeps 69 mV of saturation margin with 323 um segments and 14 mV with 400 um, so the resistor cannot grow with wide fingers. Wide fingers need less Vsg, which lowers the common source and takes room from Mb.
 
 **Less transconductance in the fold sinks.** Not tried. At 360 uA a lower gm needs a higher overdrive, and the sinks keep only 68 mV of margin at ff_hot (fold node 0.37 V). Raising the fold node alone would not help, because the sinks' noise does not depend on their drain voltage (charge amplifier notes, section "Wider input pair and lvt sinks").
 

@@ -68,3 +68,7 @@ The 5.5 pF was first two 20/18 pfet_01v8 in accumulation, with the gate on vdd a
 ## Supply ripple through the tail
 
 The tail's drain junction and gate overlap give a few fF from vdd-referred nodes to the common source, and the tail has about 3 nS of output conductance. Ma's finger on csa_in passes its share of that ripple current straight into Cf. At 100 kHz this path puts 3.2 mV/V on csa_out at tt, both before and after the CSA's second pass, which is about a third of what is left. A cascode on the tail would not help, because its drain junction would couple in the same way. The fix is left open, since holding the common source with a capacitor would slow the fast return and change tau_f.
+
+## Longer degeneration
+
+The slow mirror's degeneration is now eight 485 um segments (3.9 MOhm) on each side, because its thermal noise was the largest single ENC term at ff_hot. The gain change from 0 to 50 nA stays at or under 2.4% at the five corners and at or under 2.8% at the four crossings on the extracted core (signoff sim of commit 9edf657), where ff at 1.62 V, 85 C and high poly resistance is the worst. Twice the original length left Mb out of saturation at ss_hot. The supply rejection notes, section "Fifth attempt: the boost loads off pbias", have the figures.

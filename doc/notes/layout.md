@@ -6,9 +6,9 @@ The core (olecs_core: the CSA, the Krummenacher network, Cf and the injection ci
 
 | Block | Cell | Size (um) | Placed at (um) |
 |---|---|---|---|
-| Charge amplifier | olecs_csa | 226.0 x 298.9 | (0, 0) |
-| Krummenacher network | olecs_krummenacher | 112.2 x 141 | (248.7, 137.5) |
-| Injection | olecs_inject | 13.0 x 18.1 | (230.0, 231.9) |
+| Charge amplifier | olecs_csa | 226.0 x 298.7 | (0, 0) |
+| Krummenacher network | olecs_krummenacher | 112.2 x 161.4 | (248.7, 116.7) |
+| Injection | olecs_inject | 13.0 x 18.1 | (230.0, 231.7) |
 | Cf, 10 x 10 um MIM | in the core cell | | between the CSA and the injection cell |
 
 The CSA is built in rows. From the bottom up there are the compensation and trim MIMs, the four bias filter resistors (each one snaked res_high_po_0p35 of 1000 um), the PMOS filter capacitors and bias devices, the loads and PMOS cascodes, the native follower row, the NMOS bias devices, the regulated cascodes with their boost devices, the fold sinks, the input pair and, at the top, the tail with its cascode. Nets between rows run on met3 in a channel on the west side. in and out leave on the east edge, next to the Krummenacher network, Cf and Cinj. The pbias filter MIMs fill the lower right of the cell.
@@ -40,16 +40,30 @@ Figures of the channel's psrr bench on the extracted core (signoff sim of the wo
 | 1 | Krummenacher filter on MIM; 23.6 pF of MIM added on pbias; bias tracks over vdd wells and beside vdd; narrow MIM contacts | 24.8 | 31.6 | 27.3 | 22.7 | 26.4 |
 | 2 | the ripple trim MIM (15 um a side) swept from 8 to 24 um in the extracted netlist of attempt 1; the best single size, 17 um, is shown and was not drawn | 24.9 | 31.1 | 28.4 | 22.9 | 26.9 |
 | 3 | the pbias MIMs replaced by 2400 um of PMOS capacitor at l = 5 in the same area, 84 pF on pbias in all (45 pF before) | 29.8 | 50.8 | 31.1 | 27.7 | 31.0 |
+| 4 | a 20/1 cascode on the pbias reference sink, its gate ncasc fed from tcdiode; boost gate capacitors | 32.6 | 39.2 | 33.1 | 28.7 | 33.2 |
+| 5 | boost loads and follower sink gated from the pbias diode; Krummenacher slow-mirror degeneration 3.9 MOhm | 36.8 | 34.0 | 35.3 | 31.7 | 34.6 |
 
-The 50.8 dB at ss_hot comes from paths of opposite phase cancelling there, and is no margin. Attempt 3 is the design as it stands, and its figures come from the signoff run of commit 9201074. Over 16 mismatch samples at tt it gives 28.3 to 32.7 dB (23.1 to 25.9 dB after attempt 1). The specification's 30 dB is missed at tt and ff_hot and in 12 of the 16 samples, so the row stands in signoff/pending with this best figure.
+The 50.8 dB at ss_hot comes from paths of opposite phase cancelling there, and is no margin. Attempt 3's figures come from the signoff run of commit 9201074, attempt 4's from the signoff run of commit 81bc26d and attempt 5's from signoff sim of commit 9edf657. Over 16 mismatch samples at tt it gives 28.3 to 32.7 dB (23.1 to 25.9 dB after attempt 1). The specification's 30 dB is missed at tt and ff_hot and in 12 of the 16 samples, so after attempt 3 the row stood in signoff/pending with that best figure.
 
-Where it stands:
+Where attempt 3 stood:
 
 - With every wiring capacitor of pbias deleted from the netlist of attempt 1, the rejection would have been 36.2, 33.4, 33.0, 31.8 and 32.0 dB at the five corners, so the rest of the core alone leaves little room at ff_hot.
 - In attempt 3, pbias still has 27.6 fF to vss. About 10 fF of it is the bias wiring, and the rest is what the extraction gives each row of filter capacitors against the substrate (about 6 fF for a 130 um row), even inside its own vdd well. The MIMs of attempt 1 had cost about as much through their met4 strips.
 - Deleting every pbias coupling from the netlist of attempt 3 gives 38.8 dB at tt, so the wiring still costs about 9 dB there.
 
 The next step would change the bias scheme rather than the filter: a tail gate that follows vdd through a low impedance (for example a replica diode on a current that carries no supply ripple) would stop depending on the ratio of its stray capacitance to its filter. That is a new circuit and needs its own review.
+
+### Fourth and fifth attempts
+
+The next step named above turned out to need a clean reference current first, because the bench's own 1 pF on ibias_csa puts 5.2 mV/V on the reference diode (doc/notes/supply_rejection.md, "The tail reference on the drawn core"). The reviewed scheme with a replica that drives the tail directly was not drawn. What changed in layout/csa.tcl is small:
+
+- The NMOS reference row gained the 20/1 cascode (two 10 um fingers, gate on ncasc from below, drain on the pdiode rail, source on a local met2 stripe to XMrefp's drain).
+- XMcnsrc became a single 2.6/4 finger gated from tcdiode.
+- The regulated cascode row gained the two 10/10 boost gate capacitors.
+- In the bias row the boost loads and the follower sink's source moved from the pbias rail to the pdiode rail, and a 9.6/5 PMOS capacitor at the row's east end keeps the pbias rail that the filter banks' met3 trunk lands on. The lower bank now starts east of whichever of the load and bias rows ends further east.
+- The Krummenacher's two degeneration snakes keep their 63 legs, now 61.6 um each (8 x 485 um), so the network is 20.4 um taller and sits 20.8 um lower, with its in pin still level with the in bar.
+
+The longer cascode row left less free area for the pbias filter banks, so the lower and upper banks came out 338.0 and 1357.2 um wide, and cells/csa.sp follows them (XCpbf4 to XCpbf6). DRC is clean and LVS matches. With attempt 5 the row is met at every corner and in every mismatch sample. The figures are in the table above and in doc/notes/supply_rejection.md, which also says how little of it is margin.
 
 ### Injection match: MIM plates counted twice
 

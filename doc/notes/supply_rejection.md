@@ -54,3 +54,49 @@ To find which, we used a trace deck that is not kept in the project. It ran the 
 At ff_cold the two core bias pins each weigh as much as the three blocks' own paths together, so a miss of the row at the fast cold corner should be looked for there first. At ss_hot the CSA path alone (33.7 dB) is worse than the channel's 36.4 dB, so there the bias pins partly cancel it.
 
 On the drawn core the rejection is set by the wiring of the filtered tail gates rather than by these block paths. The layout note (doc/notes/layout.md) has the extracted figures and the three attempts to recover them.
+
+## The tail reference on the drawn core
+
+The pbias filter holds the tail's gate to vdd only as well as its 84 pF outweighs the gate's stray capacitance to quiet nets, and on the drawn core that left 27.7 dB at ff_hot. Before changing the bias scheme we traced on copies of the extracted netlist of commit 2e47ada what reaches pbias. The trace decks are not kept in the project. Each ran the psrr bench's deck at one corner with one change to the netlist.
+
+The largest finding was the bench itself. Every bias current source has 1 pF across it to vdd, which at 100 kHz is 0.63 uA/V of ripple into its pin. On the 20 uA reference diode (ibias_csa) that is 5.2 mV/V, and on the Krummenacher's 100 nA diode 0.31 V/V. XMrefp mirrors the CSA's share into the pbias diode, and its own output conductance adds more, because its drain sits on a diode that follows vdd. Only the pbias filter kept this off the tail.
+
+| Trace (extracted netlist of commit 2e47ada) | tt | ff_hot |
+|---|---|---|
+| as drawn | 29.8 | 27.6 |
+| pbias filter shorted, so the diode drives the tail directly | 14.0 | 12.5 |
+| the same with an NMOS cascode on XMrefp, gate held at 1.0 V | 18.8 | 16.9 |
+| filter kept, cascode on XMrefp with its gate held at 1.0 V | 43.3 | 31.5 |
+| filter kept, cascode on XMrefp with its gate on ncasc | 32.5 | 28.7 |
+
+A replica that drives the tail directly therefore needs a clean current first. We worked out such a scheme (the NMOS reference gate filtered to vss, where the substrate's stray capacitance does no harm, a cascoded 60 uA reference sink and a 10:1 replica with no filter) and had it reviewed before drawing it. The review (doc/design_review.rst, "Findings on the tail reference change") found five serious faults in it: a zero-current state after power-up, because the new cascode's bias came from pbias itself, a filter corner that let three times more of the bench's ripple through than today's, the tail stack's own output conductance (0.36 nA/V at the slow, cold crossing against a budget of 0.45 nA/V for every path together), no headroom for a Krummenacher tail cascode biased from its replica, and a start-up bench that could not see the first fault. A schematic trial of the scheme gave 51.5 dB at tt and 37.1 dB at ff_hot with the ripple trim, but 27.9 dB at ss_hot, and 918 e of ENC at ff_hot against 901 e (the reference sink and replica add 0.41 mV rms at shout). That scheme was not drawn.
+
+A longer Krummenacher tail (1/20 in place of 2/8, with its replica diode) was also tried on the schematic. The network alone then pushes 0.19, 0.15 and 0.64 nA/V into csa_in at tt, ff_hot and ss_cold, against 0.46, 0.38 and 0.82 nA/V, but the channel's figure fell at ss_hot, where the ripple trim then over-cancels. It was not kept.
+
+### Fourth attempt: a cascoded reference sink
+
+What was drawn first is the part of the scheme that the review did not fault. XMrefp now feeds the pbias diode through a 20/1 NMOS cascode whose gate is ncasc, and ncasc's current source (XMcnsrc, 2.6/4) is gated from the tail cascode's diode (tcdiode) instead of pbias, so that no bias on the reference's path waits for pbias at power-up. The pbias filter, its PMOS capacitors and the ripple trim stay. On the extracted core the row came to 32.6, 39.2, 33.1, 28.7 and 33.2 dB at tt, ss_hot, ss_cold, ff_hot and ff_cold, and the 16 samples to 29.1 to 40.5 dB (signoff run of commit 81bc26d). The cascode also took about 1.5% off the tail current, which the unscreened XMrefp used to add, and ENC at ff_hot rose from 907 to 916 e.
+
+### Fifth attempt: the boost loads off pbias
+
+Traces on the netlist of the fourth attempt split the supply paths by block (the vdd pins of each group of devices on their own source, everything else quiet). At ff_hot the tail and its bias, the mirror load, the ripple trim and the Krummenacher network each came out between 24 and 33 dB at shout, and they partly cancel. Of what still pulled pbias off vdd, the gate-drain capacitance of the boost loads and of the follower sink's source (6.3 and 2.7 fF to gate_out, gate_ref and fbias) was the part that could go without a new circuit. Those three devices now take their gate from the diode (pdiode), which carries the cascoded reference current and needs no filter for them. One small PMOS capacitor (9.6/5) keeps a pbias rail in the bias row, where the filter banks take pbias from.
+
+The ENC that the fourth attempt lost was bought back in the Krummenacher network. The slow mirror's degeneration resistors made the largest single term of the ENC at ff_hot (300 e), because their thermal noise modulates the sink on csa_in directly. They are now 8 x 485 um (3.9 MOhm) in place of 8 x 323 um. On the schematic at ff_hot that took ENC from 911 to 890 e, and the gain change with 50 nA at ss_hot went from 2.5 to 3.0%. Twice the length (5.2 MOhm) gave 879 e but a 9.8% gain change at ss_hot, because Mb then leaves saturation.
+
+Figures of the extracted core (signoff sim of commit 9edf657, no mismatch; the row's own figures are in the README):
+
+| Corner | psrr_db | with the trim removed | CSA group at shout | Krummenacher alone at shout | Shaper at shout | enc_e |
+|---|---|---|---|---|---|---|
+| tt | 36.8 | 26.8 | 34.2 | 34.5 | 49.8 | 793 |
+| ss_hot | 34.0 | 26.5 | 37.0 | 34.2 | 48.2 | 855 |
+| ss_cold | 35.3 | 25.2 | 33.8 | 30.1 | 47.8 | 707 |
+| ff_hot | 31.7 | 25.2 | 29.8 | 36.0 | 50.2 | 897 |
+| ff_cold | 34.6 | 26.7 | 41.3 | 34.7 | 51.5 | 716 |
+
+The 16 mismatch samples at tt give 33.9 to 40.5 dB. The specification's 30 dB is met at every corner and in every sample, with 1.7 dB to spare at ff_hot. The stretch row's 40 dB is not, with 36.8 dB at tt.
+
+### What this does not give
+
+The aim was 33 dB at the worst corner without paths that cancel, and that is not reached. ff_hot has 31.7 dB. The ripple trim is still the fitted 15 x 15 um MIM, not a computed value, and without it the rejection is 25 to 27 dB at every corner, so the trim cancels a path of about the same size as the limit. That path is the mirror load. Its output side sees the whole of vdd across a cascoded PMOS stack while csa_out holds the high node, and its reference side does not, so its share is partly resistive and cannot be balanced by a capacitor at every corner. The Krummenacher tail's output conductance is the next path (30.1 dB on its own at ss_cold), and pbias still has about 30 fF to quiet nets. Removing those couplings from the netlist raises ff_hot to 38.9 dB but lowers ss_hot to 28.6 dB, which shows how much the present figure relies on the paths cancelling. A design with margin needs the mirror load's output resistance raised (or the output stage referred to vdd), a Krummenacher tail whose output conductance does not reach csa_in, and a tail gate that follows vdd through a low impedance with a clean reference current (the scheme reviewed above, with its five faults mended).
+
+The rejection also falls with frequency. The psrr bench now prints the worst point from 10 kHz to 1 MHz beside the row, and it lies at or near 1 MHz at every corner, where the capacitive paths are ten times larger than at 100 kHz. The datasheet plots rejection against frequency at the five corners.
