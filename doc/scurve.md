@@ -2,12 +2,12 @@
 
 # S-curve and the tester's gain
 
-Figures from signoff sim of commit 0a120d6. The 50% points are found by bisection of the injection step on the transistor channel with the extracted core, which is noiseless, at vth = vref_sh + 50 mV and + 80 mV. The tester's gain is the change in vth over the change in Cinj x step between them. The width is that of the real-number model's s-curve, fitted to the block benches at the same corner, as the charge from its 16% to its 84% point over two.
+Figures from signoff sim of commit e52e72a. The 50% points are found by bisection of the injection step on the transistor channel with the extracted core, which is noiseless, at vth = vref_sh + 50 mV and + 80 mV. The tester's gain is the change in vth over the change in Cinj x step between them. The width is that of the real-number model's s-curve, fitted to the block benches at the same corner, as the charge from its 16% to its 84% point over two.
 
 | Corner | Cinj (fF) | Step at 50 mV (mV) | Step at 80 mV (mV) | Threshold (fC) | Tester's gain (mV/fC) | Model width (e rms) | Model 50% point (fC) |
 |---|---|---|---|---|---|---|---|
-| tt | 53.05 | 56.59 | 85.11 | 3.002 | 19.83 | 793 | 2.937 |
-| ss_hot | 61.35 | 56.49 | 84.62 | 3.466 | 17.39 | 846 | 3.381 |
-| ss_cold | 61.35 | 56.88 | 86.08 | 3.490 | 16.75 | 754 | 3.437 |
-| ff_hot | 45.48 | 56.10 | 84.52 | 2.552 | 23.21 | 861 | 2.458 |
-| ff_cold | 45.48 | 57.37 | 86.57 | 2.610 | 22.59 | 622 | 2.560 |
+| tt | 53.05 | 56.69 | 85.20 | 3.007 | 19.83 | 793 | 2.957 |
+| ss_hot | 61.35 | 56.49 | 84.72 | 3.466 | 17.33 | 862 | 3.422 |
+| ss_cold | 61.35 | 56.88 | 86.18 | 3.490 | 16.69 | 752 | 3.451 |
+| ff_hot | 45.48 | 56.10 | 84.62 | 2.552 | 23.13 | 908 | 2.474 |
+| ff_cold | 45.48 | 57.57 | 86.86 | 2.619 | 22.51 | 691 | 2.573 |
