@@ -359,5 +359,6 @@ doc/notes/supply_rejection.md.
      - Serious
      - A 10/10 nfet_01v8 capacitor from each boost gate to vss (doc/notes/csa.md, "Boost loop
        stability").
-     - The boost rows at every corner in signoff run, and the boost_capacitor_missing fault,
-       which leaves the output side's capacitor out and must fail boost_out_phase_margin.
+     - The boost rows at every corner in signoff run and at the four crossings in
+       ``make crossings`` (doc/crossings.rst), and the boost_capacitor_missing fault, which
+       leaves the output side's capacitor out and must fail boost_out_phase_margin.
