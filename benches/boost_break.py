@@ -4,10 +4,13 @@
 import math
 import os
 import re
-import subprocess
+import sys
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT / "benches"))
+import model as model_bench  # noqa: E402
+
 CELLS = ROOT / "cells"
 LIBRARY = ROOT / "benches" / "lib"
 
@@ -19,7 +22,6 @@ BROKEN = "_boost_break"
 CORE_NETS = {"vdd": "vdd", "vss": "0", "in": "in", "csa_out": "csa_out", "vref_csa": "vref_csa",
              "vref_krum": "vref_krum", "ibias_csa": "ibias_csa", "ibias_krum": "ibias_krum",
              "strobe": "strobe", "vinj_lo": "vinj_lo", "vinj_hi": "vinj_hi"}
-FAILURE = re.compile(r"^\s*Error|^(?!Warning: Dynamic gmin stepping).*failed|aborted|Timestep too small|singular matrix", re.M | re.I)
 
 
 class BreakError(Exception):
@@ -201,15 +203,9 @@ def main():
     except BreakError as error:
         raise SystemExit(f"boost_break: {error}")
     (folder / "boost_break.sp").write_text(text)
-    done = subprocess.run(["ngspice", "-b", "boost_break.sp"], cwd=folder, capture_output=True, text=True)
-    log = done.stdout + done.stderr
-    (folder / "boost_break.log").write_text(log)
-    problem = FAILURE.search(log)
-    if done.returncode or problem:
-        reason = problem.group(0) if problem else f"exit status {done.returncode}"
-        raise SystemExit(f"boost_break: ngspice failed ({reason}), see {folder / 'boost_break.log'}")
+    log = model_bench.run_decks(folder, ["boost_break"])["boost_break"]
     try:
-        found = figures(done.stdout)
+        found = figures(log)
     except BreakError as error:
         raise SystemExit(f"boost_break: {error}, see {folder / 'boost_break.log'}")
     for name, value in found.items():
