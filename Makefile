@@ -6,14 +6,15 @@ CORNERS := tt,ss_hot,ss_cold,ff_hot,ff_cold
 PYTHON ?= python3
 MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 PEX_BENCHES := channel gain leakage noise psrr inject power stability startup
-CROSSINGS := ss_cold_low_rc,ff_hot_low_vdd,ff_hot_low_vdd_high_rc,ss_hot_low_rc
+CROSSINGS ?= $(or $(shell $(PYTHON) scripts/crossings_table.py --names crossings/olecs.toml),$(error crossings/olecs.toml names no crossing))
 CROSSING_BENCHES := channel gain leakage noise psrr inject stability csa_break comparator boost_break
 CROSSINGS_RUN ?= build/crossings
+CROSSINGS_DOC ?= doc/crossings.rst
 CROSSINGS_OPTIONS ?=
 CORES ?= 2
 TESTMODE_VVP := build/testmode/olecs_testmode.vvp
-# the commit that a run was made of, written beside its results for the datasheet
-COMMIT = $$(git describe --always --dirty)
+# the commit that a run was made of, in every document and beside the results for the datasheet
+COMMIT = $(or $(shell sh scripts/run_commit.sh),$(error scripts/run_commit.sh could not name the run))
 
 .PHONY: typ corners mc optable results layout layout_png pex crossings scurve datasheet test unit signoff clean
 
@@ -29,10 +30,11 @@ corners: layout
 mc: layout
 	signoff sim $(CONFIG) channel --corner tt --samples 16 --out build/mc
 
-# operating points of every stack, written to doc/operating_points.rst
+# operating points of every transistor at the five corners, written to doc/operating_points.rst
 optable: layout
-	signoff sim $(CONFIG) optable --corner tt,ss_cold --samples 0 --schematic --out build/optable
-	$(PYTHON) scripts/optable.py --collect build/optable tt,ss_cold "signoff sim of commit $(COMMIT)" > doc/operating_points.rst
+	signoff sim $(CONFIG) optable --corner $(CORNERS) --samples 0 --schematic -j $(CORES) --out build/optable
+	$(PYTHON) scripts/optable.py --collect build/optable $(CORNERS) "signoff sim of commit $(COMMIT)" > build/optable/operating_points.rst
+	cp build/optable/operating_points.rst doc/operating_points.rst
 
 # the tester and the sequencer for the testmode bench, which a deck cannot compile
 $(TESTMODE_VVP): benches/testmode_tester.sv rtl/olecs_sequencer.sv
@@ -73,13 +75,19 @@ pex: layout
 
 # the block benches once at the crossings of the specification's ranges, outside CI
 # A missed row still writes doc/crossings.rst and then fails the target. The core is simulated
-# extracted; CROSSINGS_OPTIONS=--schematic takes its schematic instead.
+# extracted; CROSSINGS_OPTIONS=--schematic takes its schematic instead. CROSSINGS, CROSSING_BENCHES,
+# CROSSINGS_RUN and CROSSINGS_DOC take a part of the grid into a folder of its own.
+# CPU time of the whole grid, about 2.7 h (80 min with CORES=2): gain and psrr on the extracted
+# core and the core bench at two crossings took 62 to 70 s, 11 to 13 s and 15 to 17 s a run on
+# one thread, and extraction 32 s. The other benches were not timed. We take psrr's 12 s as the
+# fixed cost of a run and scale gain's transients by length and time step, about 300 s a crossing.
 crossings: layout
 	status=0; \
 	signoff sim crossings/olecs.toml $(CROSSING_BENCHES) --corner $(CROSSINGS) --samples 0 $(CROSSINGS_OPTIONS) -j $(CORES) --out $(CROSSINGS_RUN)/channel || status=$$?; \
 	signoff sim crossings/olecs_core.toml core --corner $(CROSSINGS) --samples 0 $(CROSSINGS_OPTIONS) -j $(CORES) --out $(CROSSINGS_RUN)/core || status=$$?; \
 	$(PYTHON) scripts/crossings_table.py "signoff sim of commit $(COMMIT)" \
-	  crossings/olecs.toml $(CROSSINGS_RUN)/channel crossings/olecs_core.toml $(CROSSINGS_RUN)/core --output doc/crossings.rst || exit $$?; \
+	  crossings/olecs.toml $(CROSSINGS_RUN)/channel crossings/olecs_core.toml $(CROSSINGS_RUN)/core \
+	  --corners $(CROSSINGS) --output $(CROSSINGS_DOC) || exit $$?; \
 	exit $$status
 
 # 50% points by bisection on the transistors and the model's s-curve at the corners, outside CI

@@ -24,8 +24,9 @@ Findings on the plan
      - Serious
      - Both input pairs are pfet_01v8_lvt, vref_csa is 0.35 V, and the Krummenacher pair runs in
        moderate inversion on a long single tail device.
-     - ``make optable`` prints the saturation margin of every transistor at tt and ss_cold
-       (doc/operating_points.rst); the hit and gain rows run at ss_cold in signoff run.
+     - ``make optable`` prints the saturation margin of every transistor at the five corners
+       and lists the analog devices under 50 mV first (doc/operating_points.rst); the hit and
+       gain rows run at ss_cold in signoff run.
    * - R2
      - The falling strobe edge injects negative charge, and the opposite lobe of its shaped
        pulse crosses vth above about 6 fC, so a 20 fC strobe train counts two hits a strobe.
@@ -205,8 +206,10 @@ found by the first extraction of the drawn core.
      - The corners were judged only at the five corners of the lock, never at the crossings
        of the supply, temperature and passive ranges.
      - Moderate
-     - ``make crossings`` runs the block benches at ss with low passives at -40 C and 85 C,
-       and at ff at 1.62 V and 85 C with low and with high passives.
+     - ``make crossings`` runs the block benches at every process (ss, ff, sf, fs), supply end
+       and temperature end, each with low and with high passives, 32 crossings in all. The
+       first run, of four of these crossings, is what doc/crossings.rst holds until the grid
+       is run on the redesigned core.
      - doc/crossings.rst, written by the target.
    * - E1
      - On the first extraction the supply rejection at 100 kHz fell from 40.2 to 13.0 dB at

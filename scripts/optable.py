@@ -4,14 +4,17 @@
 As signoff's command bench (no arguments) it writes a deck around $SIGNOFF_NETLIST,
 runs it, prints the worst saturation margin and writes operating_points.csv in
 $SIGNOFF_DIR. With --collect FOLDER CORNERS RUN it turns those files into an RST
-document that names the run.
+document that names the run and begins with the analog devices under 50 mV of
+saturation margin at any corner.
 """
 
 import csv
+import math
 import os
 import re
 import subprocess
 import sys
+import textwrap
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -86,6 +89,11 @@ def margin(point):
     return abs(point["vds"]) - abs(point["vdsat"])
 
 
+def tight(volts):
+    """Whether a margin is under 50 mV, taken to 0.1 mV as the document prints it."""
+    return round(volts * 1000, 1) < 50
+
+
 def run_corner():
     folder = Path(os.environ["SIGNOFF_DIR"])
     netlist = Path(os.environ["SIGNOFF_NETLIST"])
@@ -106,7 +114,7 @@ def run_corner():
             writer.writerow((name, model, role(name), *(point[column] for column in COLUMNS), margin(point)))
     judged = [margin(points[name.lower()]) for name, _ in found if role(name) == "analog"]
     print(f"worst_saturation_margin_mv = {min(judged) * 1000:.1f}")
-    print(f"devices_below_50mv = {sum(value < 0.05 for value in judged)}")
+    print(f"devices_below_50mv = {sum(tight(value) for value in judged)}")
 
 
 def short(name):
@@ -114,44 +122,103 @@ def short(name):
     return name.split(".", 1)[1].rsplit(".", 1)[0]
 
 
+def read_corner(folder, corner):
+    """{device: row} of the one operating_points.csv that the run left for a corner."""
+    files = sorted(Path(folder).rglob(f"{corner}/operating_points.csv")) or sorted(Path(folder).rglob(f"*{corner}*/operating_points.csv"))
+    if len(files) != 1:
+        raise SystemExit(f"optable: expected one table for {corner} under {folder}, found {len(files)}")
+    with open(files[0]) as table:
+        reader = csv.DictReader(table)
+        if set(reader.fieldnames or ()) != {"device", "model", "role", *COLUMNS, "margin"}:
+            raise SystemExit(f"optable: {files[0]} does not have the columns of an operating-point table")
+        found = {}
+        for row in reader:
+            try:
+                for column in (*COLUMNS, "margin"):
+                    row[column] = float(row[column])
+            except (TypeError, ValueError):
+                raise SystemExit(f"optable: {files[0]} has a value that is not a number: {row}")
+            if not all(math.isfinite(row[column]) for column in (*COLUMNS, "margin")):
+                raise SystemExit(f"optable: {files[0]} has a value that is not finite: {row}")
+            found[row["device"]] = row
+    if not found:
+        raise SystemExit(f"optable: {files[0]} holds no device")
+    return found
+
+
 def collect(folder, corners):
-    tables = {}
-    for corner in corners:
-        files = sorted(Path(folder).rglob(f"{corner}/operating_points.csv")) or sorted(Path(folder).rglob(f"*{corner}*/operating_points.csv"))
-        if len(files) != 1:
-            raise SystemExit(f"optable: expected one table for {corner} under {folder}, found {len(files)}")
-        with open(files[0]) as table:
-            tables[corner] = {row["device"]: row for row in csv.DictReader(table)}
-    devices = list(next(iter(tables.values())))
-    head = ["Device", "Model", "Role"] + [f"{part} {corner}" for corner in corners for part in ("Id (uA)", "Vds (V)", "Vdsat (V)", "Margin (mV)")]
-    rows = []
-    for device in devices:
-        row = [short(device), tables[corners[0]][device]["model"].replace("sky130_fd_pr__", ""), tables[corners[0]][device]["role"]]
-        for corner in corners:
-            point = tables[corner][device]
-            row += [f"{abs(float(point['id'])) * 1e6:.3g}", f"{float(point['vds']):.3f}", f"{float(point['vdsat']):.3f}",
-                    f"{float(point['margin']) * 1000:.0f}"]
-        rows.append(row)
+    """{corner: {device: row}}, with the same devices at every corner."""
+    if not corners:
+        raise SystemExit("optable: no corner to collect")
+    tables = {corner: read_corner(folder, corner) for corner in corners}
+    devices = list(tables[corners[0]])
+    for corner in corners[1:]:
+        if sorted(tables[corner]) != sorted(devices):
+            raise SystemExit(f"optable: the devices at {corner} are not those at {corners[0]}")
+    return tables
+
+
+def tight_devices(tables, corners):
+    """[(device, [(corner, margin in mV)])] of the analog devices under 50 mV at any corner."""
+    found = []
+    for device, first in tables[corners[0]].items():
+        if first["role"] != "analog":
+            continue
+        low = [(corner, tables[corner][device]["margin"] * 1000) for corner in corners if tight(tables[corner][device]["margin"])]
+        if low:
+            found.append((device, low))
+    return found
+
+
+def grid(head, rows):
+    """An RST simple table."""
     widths = [max(len(str(cell)) for cell in column) for column in zip(head, *rows)]
     rule = "  ".join("=" * width for width in widths)
-    lines = [rule, "  ".join(cell.ljust(width) for cell, width in zip(head, widths)), rule]
-    lines += ["  ".join(cell.ljust(width) for cell, width in zip(row, widths)) for row in rows]
-    return "\n".join(lines + [rule])
+    line = lambda cells: "  ".join(cell.ljust(width) for cell, width in zip(cells, widths)).rstrip()
+    return [rule, line(head), rule, *(line(row) for row in rows), rule]
 
 
 def document(folder, corners, run):
+    tables = collect(folder, corners)
+    devices = list(tables[corners[0]])
     title = "Operating points of the channel"
-    return "\n".join([title, "=" * len(title), "",
-                      f"Generated by scripts/optable.py (make optable) from {run}, at {' and '.join(corners)}, with",
-                      "5 nA of detector leakage and no signal. The margin is abs(Vds) - abs(Vdsat) of each",
-                      "transistor. Devices whose role is not analog (MOS capacitors, switches, the comparator's",
-                      "latch and logic, the filter's MOS resistor) are not meant to be saturated.", "",
-                      collect(folder, corners), ""])
+    lines = [title, "=" * len(title), ""]
+
+    low = tight_devices(tables, corners)
+    where = f"at {', '.join(corners[:-1])} and {corners[-1]}" if len(corners) > 1 else f"at {corners[0]}"
+    if low:
+        lines += textwrap.wrap(f"Analog devices under 50 mV of saturation margin {where}:", 100) + [""]
+        for device, margins in low:
+            model = tables[corners[0]][device]["model"].replace("sky130_fd_pr__", "")
+            lines.append(f"- {short(device)} ({model}): " + ", ".join(f"{value:.1f} mV at {corner}" for corner, value in margins))
+        lines.append("")
+    else:
+        lines += textwrap.wrap(f"No analog device is under 50 mV of saturation margin {where}.", 100) + [""]
+    lines += textwrap.wrap(
+        f"Generated by scripts/optable.py (make optable) from {run}, with 5 nA of detector leakage and no "
+        "signal. The margin is abs(Vds) - abs(Vdsat) of each transistor. Devices whose role is not analog "
+        "(MOS capacitors, switches, the comparator's latch and logic, the filter's MOS resistor) are not "
+        "meant to be saturated and are left out of the list.", 100) + [""]
+
+    heading = "Saturation margin at each corner"
+    lines += [heading, "-" * len(heading), "", "Margins are in mV, and the devices are in netlist order.", ""]
+    rows = [[short(device), tables[corners[0]][device]["model"].replace("sky130_fd_pr__", ""), tables[corners[0]][device]["role"],
+             *(f"{tables[corner][device]['margin'] * 1000:.0f}" for corner in corners)] for device in devices]
+    lines += [*grid(["Device", "Model", "Role", *corners], rows), ""]
+
+    for corner in corners:
+        heading = f"Operating points at {corner}"
+        lines += [heading, "-" * len(heading), ""]
+        rows = [[short(device), f"{abs(point['id']) * 1e6:.3g}", f"{point['vgs']:.3f}", f"{point['vds']:.3f}",
+                 f"{point['vdsat']:.3f}", f"{point['margin'] * 1000:.0f}"]
+                for device, point in ((device, tables[corner][device]) for device in devices)]
+        lines += [*grid(["Device", "Id (uA)", "Vgs (V)", "Vds (V)", "Vdsat (V)", "Margin (mV)"], rows), ""]
+    return "\n".join(lines)
 
 
 if __name__ == "__main__":
     if len(sys.argv) == 5 and sys.argv[1] == "--collect":
-        print(document(sys.argv[2], sys.argv[3].split(","), sys.argv[4]))
+        print(document(sys.argv[2], [corner for corner in sys.argv[3].split(",") if corner], sys.argv[4]), end="")
     elif len(sys.argv) == 1:
         run_corner()
     else:

@@ -51,11 +51,112 @@ def test_parse_needs_every_column_of_every_device():
         optable.parse(text.replace("@m.x1.xm2.mp[vds] = 1.0e-3", "@m.x1.xm2.mp[vds] = "), names)
 
 
+HEAD = "device,model,role,id,vgs,vds,vth,vdsat,margin\n"
+NFET = "sky130_fd_pr__nfet_01v8"
+PFET = "sky130_fd_pr__pfet_01v8_lvt"
+CORNERS = ["tt", "ss_hot", "ss_cold", "ff_hot", "ff_cold"]
+
+
+def write_corners(folder, margins):
+    """operating_points.csv at each corner from {device: (model, role, [margin in V for each corner])}."""
+    for index, corner in enumerate(CORNERS):
+        (folder / corner).mkdir()
+        lines = [f"{device},{model},{role},2e-5,0.6,{0.2 + values[index]},0.4,0.2,{values[index]}"
+                 for device, (model, role, values) in margins.items()]
+        (folder / corner / "operating_points.csv").write_text(HEAD + "\n".join(lines) + "\n")
+
+
+@pytest.fixture
+def channel(tmp_path):
+    write_corners(tmp_path, {
+        "m.xdut.xcore.xcsa.xmload.m" + PFET: (PFET, "analog", [0.120, 0.080, 0.0431, 0.110, 0.095]),
+        "m.xdut.xcore.xcsa.xmcasc.m" + NFET: (NFET, "analog", [0.200, 0.050, 0.150, 0.180, 0.170]),
+        "m.xdut.xcore.xcsa.xmtail.m" + PFET: (PFET, "analog", [0.300, 0.0499, 0.250, 0.280, 0.0125]),
+        "m.xdut.xcore.xkrum.xck1.m" + NFET: (NFET, "capacitor", [-0.400, -0.300, -0.350, -0.450, -0.420]),
+        "m.xdut.xcore.xinject.xmsw.m" + NFET: (NFET, "switch", [0.010, 0.020, 0.030, 0.040, 0.001]),
+    })
+    return tmp_path
+
+
+def test_a_device_under_50mv_at_one_corner_is_listed_with_that_corner(channel):
+    low = dict(optable.tight_devices(optable.collect(channel, CORNERS), CORNERS))
+    assert [(corner, round(value, 1)) for corner, value in low["m.xdut.xcore.xcsa.xmload.m" + PFET]] == [("ss_cold", 43.1)]
+
+
+def test_a_device_under_50mv_at_two_corners_is_listed_at_both(channel):
+    low = dict(optable.tight_devices(optable.collect(channel, CORNERS), CORNERS))
+    assert [(corner, round(value, 1)) for corner, value in low["m.xdut.xcore.xcsa.xmtail.m" + PFET]] == [("ss_hot", 49.9), ("ff_cold", 12.5)]
+
+
+def test_exactly_50mv_and_devices_that_are_not_analog_are_not_listed(channel):
+    low = dict(optable.tight_devices(optable.collect(channel, CORNERS), CORNERS))
+    assert sorted(low) == ["m.xdut.xcore.xcsa.xmload.m" + PFET, "m.xdut.xcore.xcsa.xmtail.m" + PFET]
+    assert not optable.tight(0.05)
+    assert optable.tight(0.0499)
+    assert optable.tight(-0.2)
+
+
+def test_the_document_begins_with_the_list(channel):
+    text = optable.document(channel, CORNERS, "a test run")
+    start = text.index("Analog devices under 50 mV of saturation margin at tt, ss_hot, ss_cold, ff_hot and ff_cold:")
+    assert start < text.index("Saturation margin at each corner")
+    listed = [line for line in text[start:].splitlines()[2:] if line.startswith("- ")]
+    assert listed == ["- xdut.xcore.xcsa.xmload (pfet_01v8_lvt): 43.1 mV at ss_cold",
+                      "- xdut.xcore.xcsa.xmtail (pfet_01v8_lvt): 49.9 mV at ss_hot, 12.5 mV at ff_cold"]
+    assert "a test run" in text
+    for corner in CORNERS:
+        assert f"Operating points at {corner}" in text
+
+
+def test_the_margin_table_has_a_column_for_each_corner(channel):
+    text = optable.document(channel, CORNERS, "a test run")
+    row = next(line for line in text.splitlines() if line.startswith("xdut.xcore.xcsa.xmtail "))
+    assert row.split()[-5:] == ["300", "50", "250", "280", "12"]
+
+
+def test_no_device_under_50mv_says_so(tmp_path):
+    write_corners(tmp_path, {"m.xdut.xm1.m" + NFET: (NFET, "analog", [0.1, 0.2, 0.3, 0.4, 0.05])})
+    text = " ".join(optable.document(tmp_path, CORNERS, "a test run").split())
+    assert "No analog device is under 50 mV of saturation margin at tt, ss_hot, ss_cold, ff_hot and ff_cold." in text
+    assert "- xdut" not in text
+
+
+def test_a_missing_corner_fails(channel):
+    (channel / "ff_hot" / "operating_points.csv").unlink()
+    with pytest.raises(SystemExit, match="ff_hot"):
+        optable.document(channel, CORNERS, "a test run")
+    with pytest.raises(SystemExit):
+        optable.collect(channel, ["tt", "ss_cold"] + ["ff_typ"])
+
+
+def test_a_device_missing_at_one_corner_fails(channel):
+    table = channel / "ss_cold" / "operating_points.csv"
+    table.write_text("".join(line for line in table.read_text().splitlines(True) if "xmcasc" not in line))
+    with pytest.raises(SystemExit, match="ss_cold"):
+        optable.collect(channel, CORNERS)
+
+
+def test_a_garbled_table_fails(channel):
+    table = channel / "tt" / "operating_points.csv"
+    table.write_text(table.read_text().replace(",2e-5,", ",twenty,", 1))
+    with pytest.raises(SystemExit):
+        optable.collect(channel, CORNERS)
+    table.write_text(table.read_text().replace(",twenty,", ",2e-5,").replace(",0.12\n", ",nan\n"))
+    with pytest.raises(SystemExit, match="not finite"):
+        optable.collect(channel, CORNERS)
+    table.write_text(HEAD)
+    with pytest.raises(SystemExit):
+        optable.collect(channel, CORNERS)
+    table.write_text("device,margin\nm.xdut.xm1,0.1\n")
+    with pytest.raises(SystemExit):
+        optable.collect(channel, CORNERS)
+
+
 def test_collect_needs_a_table_for_each_corner(tmp_path):
     (tmp_path / "tt").mkdir()
     (tmp_path / "tt" / "operating_points.csv").write_text(
-        "device,model,role,id,vgs,vds,vth,vdsat,margin\nm.xdut.xm1.mn,sky130_fd_pr__nfet_01v8,analog,1e-6,0.6,0.5,0.4,0.1,0.4\n")
-    assert "xdut.xm1" in optable.collect(tmp_path, ["tt"])
+        HEAD + "m.xdut.xm1.mn,sky130_fd_pr__nfet_01v8,analog,1e-6,0.6,0.5,0.4,0.1,0.4\n")
+    assert "m.xdut.xm1.mn" in optable.collect(tmp_path, ["tt"])["tt"]
     with pytest.raises(SystemExit):
         optable.collect(tmp_path, ["tt", "ss_cold"])
 

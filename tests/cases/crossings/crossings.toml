@@ -1,4 +1,4 @@
-# Two crossings and four rows, one of them not run.
+# Two crossings and five rows, one of them a stretch row and one not run.
 [[corner]]
 name = "cold_low"
 process = "ss"
@@ -29,6 +29,14 @@ figure = "noise.enc_e"
 max = 1000
 unit = "e-"
 about = "ENC"
+
+[[spec]]
+name = "enc_stretch"
+figure = "noise.enc_e"
+max = 700
+stretch = true
+unit = "e-"
+about = "ENC stretch"
 
 [[spec]]
 name = "hits"

@@ -86,12 +86,12 @@ routed netlist. doc/datasheet.md has the main curves.
 | `make typ` | the core's layout, then the channel bench at tt: 5 fC through the detector with 5 nA of leakage must give one hit |
 | `make test` | what CI runs after `make typ`: the project's own tests, the core's layout, `signoff run` whole on signoff/olecs.toml and signoff/olecs_core.toml, and the list of open items |
 | `make corners`, `make mc` | the channel bench at the five corners, and over 16 fixed-seed mismatch samples at tt |
-| `make optable` | the operating point of every transistor at tt and ss_cold, written to doc/operating_points.rst |
+| `make optable` | the operating point of every transistor at the five corners, written to doc/operating_points.rst, which begins with the analog devices under 50 mV of saturation margin |
 | `make results` | a whole sign-off run of the working tree, written into the results table above |
 | `make layout` | the core's GDS from layout/olecs_core.tcl in batch Magic, into build/layout; a Magic error fails it |
 | `make layout_png` | the picture of the core above, from the GDS, by scripts/layout_png.py |
 | `make pex` | `signoff extract` on the core, then the channel benches at the five corners on the schematic and on the extracted core, side by side |
-| `make crossings` | the block benches once at the four crossings of the supply, temperature and passive ranges, written to doc/crossings.rst |
+| `make crossings` | the block benches once at the 32 crossings of the process, supply, temperature and passive ranges, written to doc/crossings.rst |
 | `make scurve` | the 50% points by bisection of the injection step at two thresholds on the transistors, the tester's gain and the model's s-curve width at the five corners, written to doc/scurve.md, failures too |
 | `make datasheet` | doc/datasheet.md and its plots, from the runs of `make results` (or CI's, with CHANNEL_RUN and CORE_RUN) and `make scurve`, and the pulse and noise curves at the five corners |
 
@@ -101,6 +101,12 @@ and the sky130A kit under `$PDK_ROOT`. CI installs pytest and matplotlib into a 
 (build/venv). The last line of `signoff` is the verdict, and only `SIGNOFF PASS` is
 signed off. `SIGNOFF OPEN` means that every failing item is on the list of open items in
 signoff/pending, which CI prints.
+
+Every generated document names the run that it comes from by the last commit that changed the
+sources, with -dirty when the working tree's sources differ from that commit
+(scripts/run_commit.sh says which folders count). doc/ and README.md are not sources, so a
+document written by one target never makes the next target's run dirty. Generated files are
+committed with their generator and are never edited by hand.
 
 ## Pins
 
@@ -184,7 +190,7 @@ charge and the comparator's offset are the same at both points and drop out.
 | model/ | the real-number model of the channel, olecs_model.sv, whose defaults are a tt fit |
 | flow/ | the sequencer's stock OpenROAD flow on sky130_fd_sc_hd: run.sh, config.mk, constraint.sdc and the timing script |
 | signoff/ | olecs.limits.toml and olecs_core.limits.toml (the locked rows), olecs.toml (the channel's cells, benches, own rows and faults), olecs_core.toml (the drawn core, its bench and its layout fault) and pending |
-| crossings/ | the configurations of the four crossings, which CI does not run |
-| scripts/ | the operating-point table (make optable), the README's results table (make results), the crossings table (make crossings), the extracted-against-schematic table (make pex), the layout picture (make layout_png), the model's fit, the s-curve figures and table, the flow's report reader and the datasheet (make datasheet) |
+| crossings/ | the configurations of the 32 crossings, which CI does not run |
+| scripts/ | the name of a run in the documents (run_commit.sh), the operating-point table (make optable), the README's results table (make results), the crossings table (make crossings), the extracted-against-schematic table (make pex), the layout picture (make layout_png), the model's fit, the s-curve figures and table, the flow's report reader and the datasheet (make datasheet) |
 | tests/ | known-answer tests for every measure and table that the project computes itself, with their inputs in tests/cases, and the planted faults in tests/faults |
 | doc/ | the datasheet with its plots, the design review table, the operating points, the crossings, the s-curve table, the layout picture and a note for each design problem met (doc/notes) |
