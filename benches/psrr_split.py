@@ -18,20 +18,22 @@ import model_fit as fit  # noqa: E402
 
 # Families of the core's vdd connections, by core net (shell patterns allowed)
 # An element on vdd goes to the first family that owns any of its other nets, else to rest.
-# The tail stack comes first because its diodes gate the boost loads, the follower's current
-# source and the ncasc source. Split from their gate bias, those show large paths that cancel.
+# The tail stack comes first because its replica diode gates the boost loads and the follower's
+# current source, and the mirror, with its cascode bias, before the follower because the bias
+# diode gates the ncasc source. Split from their gate bias, those show large paths that cancel.
 CORE_FAMILIES = (
-    ("tail", ("xcsa_pdiode", "xcsa_pb1", "xcsa_pb2", "xcsa_pb3", "xcsa_pbias", "xcsa_tcdiode", "xcsa_tc1",
-              "xcsa_tc2", "xcsa_tc3", "xcsa_tcasc", "xcsa_tail_top", "xcsa_tail", "xcsa_refc", "ibias_csa")),
-    ("mirror", ("xcsa_high", "xcsa_load_out", "xcsa_load_ref", "xcsa_mirror")),
-    ("pcasc", ("xcsa_pcdiode", "xcsa_pc1", "xcsa_pc2", "xcsa_pc3", "xcsa_pcasc")),
-    ("trim", ("xcsa_fold_ref",)),
-    ("boost", ("xcsa_gate_out", "xcsa_gate_ref")),
+    ("tail", ("xcsa_pbias", "xcsa_refc", "xcsa_tcdiode", "xcsa_tc1", "xcsa_tc2", "xcsa_tc3", "xcsa_tcasc",
+              "xcsa_tail_top", "xcsa_tail", "xcsa_ts1", "xcsa_ts2", "xcsa_psrc", "xcsa_tcs")),
+    ("reference", ("ibias_csa", "xcsa_nb*", "xcsa_nbias")),
+    ("mirror", ("xcsa_high", "xcsa_load_out", "xcsa_load_ref", "xcsa_mirror", "xcsa_mid_out", "xcsa_lsrc_out", "xcsa_lsrc_ref", "xcsa_pbsrc", "xcsa_pbx", "xcsa_pcasc",
+                "xcsa_pcasc2")),
+    ("fold", ("xcsa_fold_ref", "xcsa_fold_out")),
+    ("boost", ("xcsa_bbias", "xcsa_gate_out", "xcsa_gate_ref")),
     ("follower", ("xcsa_fbias", "xcsa_fdrain", "xcsa_ncdiode", "xcsa_nc1", "xcsa_nc2", "xcsa_nc3",
                   "xcsa_ncasc")),
     ("krummenacher", ("xkrum_*", "ibias_krum")),
     ("injection", ("xinject_*", "strobe", "vinj_lo", "vinj_hi")),
-    ("wiring", ("in", "csa_out", "vref_csa", "vref_krum", "xcsa_fold_out")),
+    ("wiring", ("in", "csa_out", "vref_csa", "vref_krum")),
 )
 
 # blocks of the channel subcircuit, by instance

@@ -7,7 +7,7 @@ XMref ibias ibias vss vss sky130_fd_pr__nfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.5
 XMsink stack ibias vss vss sky130_fd_pr__nfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * tail replica diode and filter bias
-XMtail_diode pdiode pdiode vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMtail_diode pdiode pdiode vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMstack stack stack pdiode pdiode sky130_fd_pr__pfet_01v8_lvt w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
 
 * tail gate filter
@@ -23,19 +23,26 @@ XCfilter2 tail_gate vdd sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 XCfilter3 tail_gate vdd sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 
 * tail, long for low output conductance to vdd
-XMtail source tail_gate vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* Its drain current follows vdd through that conductance, and a tenth of it reaches in, so L is
+* the kit's longest. A cascode was tried and dropped: its gate-drain capacitance from a gate that
+* follows vdd put more ripple on the common source than it took off.
+XMtail source tail_gate vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * pair, n-well on the common source
-* Ma is four equal fingers with one drain on csa_in, so the fast feedback is a quarter of the pair's
-XMa1 in vref_krum source source sky130_fd_pr__pfet_01v8_lvt w=0.5 l=8 ad=0.145 as=0.145 pd=1.58 ps=1.58
-XMa2 vss vref_krum source source sky130_fd_pr__pfet_01v8_lvt w=0.5 l=8 ad=0.145 as=0.145 pd=1.58 ps=1.58
-XMa3 vss vref_krum source source sky130_fd_pr__pfet_01v8_lvt w=0.5 l=8 ad=0.145 as=0.145 pd=1.58 ps=1.58
-XMa4 vss vref_krum source source sky130_fd_pr__pfet_01v8_lvt w=0.5 l=8 ad=0.145 as=0.145 pd=1.58 ps=1.58
-* Mb, four fingers to match Ma
-XMb1 slow out source source sky130_fd_pr__pfet_01v8_lvt w=0.5 l=8 ad=0.145 as=0.145 pd=1.58 ps=1.58
-XMb2 slow out source source sky130_fd_pr__pfet_01v8_lvt w=0.5 l=8 ad=0.145 as=0.145 pd=1.58 ps=1.58
-XMb3 slow out source source sky130_fd_pr__pfet_01v8_lvt w=0.5 l=8 ad=0.145 as=0.145 pd=1.58 ps=1.58
-XMb4 slow out source source sky130_fd_pr__pfet_01v8_lvt w=0.5 l=8 ad=0.145 as=0.145 pd=1.58 ps=1.58
+* Ma is five equal fingers with one drain on csa_in, so the fast feedback is a fifth of the pair's.
+* The fingers are wide for weak inversion, which lowers the common source and leaves the tail
+* room at ss_cold.
+XMa1 in vref_krum source source sky130_fd_pr__pfet_01v8_lvt w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMa2 vss vref_krum source source sky130_fd_pr__pfet_01v8_lvt w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMa3 vss vref_krum source source sky130_fd_pr__pfet_01v8_lvt w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMa4 vss vref_krum source source sky130_fd_pr__pfet_01v8_lvt w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMa5 vss vref_krum source source sky130_fd_pr__pfet_01v8_lvt w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* Mb, five fingers to match Ma
+XMb1 slow out source source sky130_fd_pr__pfet_01v8_lvt w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMb2 slow out source source sky130_fd_pr__pfet_01v8_lvt w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMb3 slow out source source sky130_fd_pr__pfet_01v8_lvt w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMb4 slow out source source sky130_fd_pr__pfet_01v8_lvt w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMb5 slow out source source sky130_fd_pr__pfet_01v8_lvt w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * slow mirror, source-degenerated
 * A long diode would need 0.7 V of gate at 64 nA and 85 C, which leaves Mb in triode.
