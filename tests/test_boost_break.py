@@ -39,8 +39,8 @@ def test_the_deck_breaks_one_loop_per_copy():
 
 
 def test_the_break_follows_a_new_bias_net_and_continuation_lines():
-    assert "XMbsrc_out gate_out pdiode" in CSA
-    moved = CSA.replace("XMbsrc_out gate_out pdiode", "XMbsrc_out gate_out boost_bias")
+    assert "XMbsrc_out gate_out bbias" in CSA
+    moved = CSA.replace("XMbsrc_out gate_out bbias", "XMbsrc_out gate_out boost_bias")
     moved = moved.replace("XMcn_out high gate_out fold_out vss", "XMcn_out high\n+ gate_out fold_out vss")
     lines = boost_break.broken_csa(moved)
     assert instance(lines, "xmcn_out")[1:5] == ["high", "gate_out_cascode", "fold_out", "vss"]

@@ -39,9 +39,9 @@ def test_the_first_family_that_owns_a_net_takes_the_element():
 def test_the_core_table_on_a_small_core():
     _, core = split.flatten((CASES / "psrr_split_core.sp").read_text(), "olecs_core")
     chosen = split.assign(core, split.CORE_FAMILIES)
-    assert chosen == {"xmcap": "tail", "xmtail": "tail", "xmbsrc": "tail", "xmcp": "mirror", "xrpc": "pcasc",
-                      "xctrim": "trim", "xmdummy": "rest", "xmgate": "rest", "cw1": "wiring", "cw2": "rest",
-                      "cw3": "rest"}
+    assert chosen == {"xmcap": "tail", "xmtail": "tail", "xrt": "tail", "xmbsrc": "boost", "xmcp": "mirror",
+                      "xrpb": "mirror", "cw5": "reference", "xmdummy": "rest", "xmgate": "rest", "cw1": "wiring",
+                      "cw2": "rest", "cw3": "rest"}
     moved = split.moved(core, chosen)
     assert "xmcap vdd_tail xcsa_pbias vdd_tail vdd_tail sky130_fd_pr__pfet_01v8_lvt w=10 l=5" in moved
     assert "xmcp xcsa_high xcsa_pcasc xcsa_load_out vdd_mirror sky130_fd_pr__pfet_01v8_lvt w=10 l=1.2" in moved
@@ -53,7 +53,7 @@ def test_the_core_table_on_a_small_core():
 def test_the_deck_moves_every_vdd_connection():
     text, members = project_deck((CASES / "psrr_split_core.sp").read_text())
     assert {family: len(elements) for family, elements in members.items()} == {
-        "tail": 3, "mirror": 1, "pcasc": 1, "trim": 1, "boost": 0, "follower": 0, "krummenacher": 0,
+        "tail": 3, "reference": 1, "mirror": 2, "fold": 0, "boost": 1, "follower": 0, "krummenacher": 0,
         "injection": 0, "wiring": 1, "shaper": 1, "comparator": 1, "bench_csa": 3, "bench_krum": 3,
         "bench_sh": 3, "bench_cmp": 3, "rest": 4}
     core = lines_of(text, ".subckt olecs_core_split", ".ends olecs_core_split")
@@ -66,7 +66,7 @@ def test_the_deck_moves_every_vdd_connection():
     assert "Xshaper vdd_shaper vss csa_out shout vref_sh ibias_sh olecs_shaper" in channel
     assert "Icsa vdd_bench_csa ibias_csa 20u" in bias
     assert "Ccmppar vdd_bench_cmp ibias_cmp 1p" in bias
-    assert "Vfam_tail vdd_tail vdd dc 0 ac 0" in text and "vdd_boost" not in text
+    assert "Vfam_tail vdd_tail vdd dc 0 ac 0" in text and "vdd_fold" not in text
     assert "Vsupply supply 0 dc {vdd} ac 1" in text
 
 

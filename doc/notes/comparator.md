@@ -46,3 +46,5 @@ The threshold common mode reaches 1.2 V at tt, but at ss_cold with 1.62 V the ta
 The supply current is 16.8 uA with the bench current, slightly above the 15 uA aimed at, after the tail increase above.
 
 The hysteresis is 16 to 19 mV rather than 15 mV, kept on purpose so that the lowest mismatch sample at ss_cold should stay above 14.8 mV (four times 3.7 mV). Mismatch was run at tt only.
+
+At ff_hot the input device that carries the larger share of the tail at rest (XMinp, with in at the baseline below vth) keeps 47 mV between its Vds and its Vdsat, 3 mV under the 50 mV that the operating-point table asks of an analog device (signoff sim of the schematic at the five corners, `make optable`). It is saturated, and its drain is the gate of the hysteresis load's diode, whose Vgs is lowest at ff_hot. We left it as it is. The hysteresis and delay rows are met at ff_hot, and a lower diode Vgs would need a wider or shorter load, which moves the hysteresis that the load ratio and its inversion level set.
