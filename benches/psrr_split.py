@@ -134,9 +134,30 @@ def owner(nets, families):
 
 
 def assign(elements, families):
-    """{element name: family} for every element with a terminal on vdd."""
-    return {name: owner([node for node in nodes if node != SUPPLY], families)
-            for name, nodes, _ in elements if SUPPLY in nodes}
+    """{element name: family} for every element with a terminal on vdd.
+
+    A net that no pattern names (the extraction leaves a net unnamed where two are alike, as the
+    tail's two degenerated sources are) takes the family of the first element on it that a
+    pattern places, so that a resistor from vdd to such a net goes with the devices it feeds.
+    """
+    grounds = (SUPPLY, "vss", "0")
+    inherited = {}
+    for _, nodes, _ in elements:
+        family = owner([node for node in nodes if node not in grounds], families)
+        if family == REST:
+            continue
+        for node in nodes:
+            if node not in grounds and owner([node], families) == REST:
+                inherited.setdefault(node, family)
+    chosen = {}
+    for name, nodes, _ in elements:
+        if SUPPLY not in nodes:
+            continue
+        family = owner([node for node in nodes if node != SUPPLY], families)
+        if family == REST:
+            family = next((inherited[node] for node in nodes if node in inherited), REST)
+        chosen[name] = family
+    return chosen
 
 
 def moved(elements, chosen):

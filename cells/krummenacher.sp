@@ -46,27 +46,27 @@ XMb5 slow out source source sky130_fd_pr__pfet_01v8_lvt w=2 l=8 ad=0.58 as=0.58 
 
 * slow mirror, source-degenerated
 * A long diode would need 0.7 V of gate at 64 nA and 85 C, which leaves Mb in triode.
-* About 3.9 MOhm under a wide device keeps gm as low with the gate lower. The resistor's
-* thermal noise goes straight into in, so it is as long as Mb's headroom at ss_hot allows
-* (2.6 MOhm gave 300 e of the ENC at ff_hot, 5.2 MOhm a 10% gain change with 50 nA).
+* About 2.6 MOhm under a wide device keeps gm as low with the gate lower. The resistor's
+* thermal noise goes straight into in, but 3.9 MOhm left the sink unable to take 50 nA with the
+* slow NMOS, fast PMOS process at 85 C and high resistance (a 96% gain change).
 XMd slow slow diode_source vss sky130_fd_pr__nfet_01v8_lvt w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
-XRd1 diode_source diode_source1 vss sky130_fd_pr__res_high_po_0p35 l=485
-XRd2 diode_source1 diode_source2 vss sky130_fd_pr__res_high_po_0p35 l=485
-XRd3 diode_source2 diode_source3 vss sky130_fd_pr__res_high_po_0p35 l=485
-XRd4 diode_source3 diode_source4 vss sky130_fd_pr__res_high_po_0p35 l=485
-XRd5 diode_source4 diode_source5 vss sky130_fd_pr__res_high_po_0p35 l=485
-XRd6 diode_source5 diode_source6 vss sky130_fd_pr__res_high_po_0p35 l=485
-XRd7 diode_source6 diode_source7 vss sky130_fd_pr__res_high_po_0p35 l=485
-XRd8 diode_source7 vss vss sky130_fd_pr__res_high_po_0p35 l=485
+XRd1 diode_source diode_source1 vss sky130_fd_pr__res_high_po_0p35 l=323
+XRd2 diode_source1 diode_source2 vss sky130_fd_pr__res_high_po_0p35 l=323
+XRd3 diode_source2 diode_source3 vss sky130_fd_pr__res_high_po_0p35 l=323
+XRd4 diode_source3 diode_source4 vss sky130_fd_pr__res_high_po_0p35 l=323
+XRd5 diode_source4 diode_source5 vss sky130_fd_pr__res_high_po_0p35 l=323
+XRd6 diode_source5 diode_source6 vss sky130_fd_pr__res_high_po_0p35 l=323
+XRd7 diode_source6 diode_source7 vss sky130_fd_pr__res_high_po_0p35 l=323
+XRd8 diode_source7 vss vss sky130_fd_pr__res_high_po_0p35 l=323
 XMm in slow sink_source vss sky130_fd_pr__nfet_01v8_lvt w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
-XRm1 sink_source sink_source1 vss sky130_fd_pr__res_high_po_0p35 l=485
-XRm2 sink_source1 sink_source2 vss sky130_fd_pr__res_high_po_0p35 l=485
-XRm3 sink_source2 sink_source3 vss sky130_fd_pr__res_high_po_0p35 l=485
-XRm4 sink_source3 sink_source4 vss sky130_fd_pr__res_high_po_0p35 l=485
-XRm5 sink_source4 sink_source5 vss sky130_fd_pr__res_high_po_0p35 l=485
-XRm6 sink_source5 sink_source6 vss sky130_fd_pr__res_high_po_0p35 l=485
-XRm7 sink_source6 sink_source7 vss sky130_fd_pr__res_high_po_0p35 l=485
-XRm8 sink_source7 vss vss sky130_fd_pr__res_high_po_0p35 l=485
+XRm1 sink_source sink_source1 vss sky130_fd_pr__res_high_po_0p35 l=323
+XRm2 sink_source1 sink_source2 vss sky130_fd_pr__res_high_po_0p35 l=323
+XRm3 sink_source2 sink_source3 vss sky130_fd_pr__res_high_po_0p35 l=323
+XRm4 sink_source3 sink_source4 vss sky130_fd_pr__res_high_po_0p35 l=323
+XRm5 sink_source4 sink_source5 vss sky130_fd_pr__res_high_po_0p35 l=323
+XRm6 sink_source5 sink_source6 vss sky130_fd_pr__res_high_po_0p35 l=323
+XRm7 sink_source6 sink_source7 vss sky130_fd_pr__res_high_po_0p35 l=323
+XRm8 sink_source7 vss vss sky130_fd_pr__res_high_po_0p35 l=323
 
 * Ck, about 26 pF
 * PMOS in accumulation with its well on vss. The slow node sits at 0.30 to 0.65 V, where an

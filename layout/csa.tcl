@@ -3,6 +3,7 @@
 namespace eval olecs_csa {
     variable defs [dict create]
     variable lines {}
+    variable kind {}
 }
 
 # geometry helpers
@@ -106,16 +107,21 @@ proc olecs_csa::ring {kind x1 y1 x2 y2 {bottommetal 1}} {
 }
 
 # record a met2 line that the channel or the east edge picks up
+# The row kind (p, n, none, r or m) says what lies under the line where it leaves its row.
 proc olecs_csa::line {net y1 y2 xwest xeast {dir w}} {
     variable lines
-    lappend lines [list $net $y1 $y2 $xwest $xeast $dir]
+    variable kind
+    lappend lines [list $net $y1 $y2 $xwest $xeast $dir $kind]
 }
 
 # MOS row
 # Each unit is {type w l nf gate gate_side drain drain_side source}.
 # A side is t or b (a rail above or below the row) or s (a met2 stripe over
-# the diffusion). Stripes are {net y1 y2} about the row's centre line.
-proc olecs_csa::mosrow {x0 y0 ringkind ringnet units stripes tops bots {east {}} {gap 0.6}} {
+# the diffusion). Stripes are {net y1 y2} about the row's centre line. Shields are {net y1 y2} met2
+# lines across the whole row with no via of their own, to keep a stripe off its neighbours.
+proc olecs_csa::mosrow {x0 y0 ringkind ringnet units stripes tops bots {east {}} {gap 0.6} {shields {}}} {
+    variable kind
+    set kind $ringkind
     set level 0.8
     set genring [expr {$ringkind eq "none"}]
     set base [expr {$genring ? 1.8 : 1.0}]
@@ -238,6 +244,10 @@ proc olecs_csa::mosrow {x0 y0 ringkind ringnet units stripes tops bots {east {}}
         }
     }
     set xend [expr {$x - $gap + 1.0}]
+    foreach sh $shields {
+        lassign $sh net sy1 sy2
+        line $net [expr {$yc + $sy1}] [expr {$yc + $sy2}] [expr {$x0 + 0.41}] [expr {$xend - 0.5}]
+    }
 
     # ring
     set yr1 $y0
@@ -276,8 +286,13 @@ proc olecs_csa::mosrow {x0 y0 ringkind ringnet units stripes tops bots {east {}}
     return [list [expr {$xend + 0.41}] $yr2]
 }
 
-# snaked poly resistor chains, one per {a b well}
-proc olecs_csa::resrow {x0 y0 chains segments seglength levels} {
+# poly resistors, one ring per {a b well type length legs}
+# A chain from a to b is one snake of even leg count, both ends at the bottom. A bank with a on
+# vdd is legs in parallel: their top contacts join the ring of its n-well, which is vdd, and
+# their bottom contacts go down to b, so that no bend adds to a short resistor's length.
+proc olecs_csa::resrow {x0 y0 chains levels} {
+    variable kind
+    set kind r
     set level 0.8
     set n [llength $levels]
     set ylev {}
@@ -290,9 +305,13 @@ proc olecs_csa::resrow {x0 y0 chains segments seglength levels} {
     set reach [dict create]
     set rings {}
     foreach c $chains {
-        lassign $c a b well
-        set info [device sky130_fd_pr__res_high_po_0p35 w 0.35 l $seglength nx $segments \
-            snake 1 guard 0]
+        lassign $c a b well type length legs
+        set w [expr {$type eq "1p41" ? 1.41 : 0.35}]
+        set bank [expr {$a eq "vdd"}]
+        if {$bank && $well ne "vdd"} {error "resistor bank from vdd needs its body on vdd"}
+        if {!$bank && $legs % 2} {error "snake $a-$b needs an even leg count"}
+        set info [device sky130_fd_pr__res_high_po_$type w $w l $length nx $legs \
+            snake [expr {!$bank}] guard 0]
         set bb [dict get $info bbox]
         set ox [snap [expr {$x + 1.41 - [lindex $bb 0]}]]
         set oy [snap [expr {$ybase + 1.41 - [lindex $bb 1]}]]
@@ -303,31 +322,45 @@ proc olecs_csa::resrow {x0 y0 chains segments seglength levels} {
         set ry2 [expr {$oy + [lindex $bb 3] + 1.41}]
         set x [expr {$rx2 + 2.5}]
         set ytop [expr {max($ytop, $ry2)}]
-
-        # terminals at the two outer legs
         set tb [dict get $info xpolycontact]
         set ty1 [expr {$oy + [lindex $tb 1]}]
         set ty2 [expr {$oy + [lindex $tb 3]}]
-        set ends [list [list $a [expr {$ox + [lindex $tb 0] + 0.175}]] \
-                       [list $b [expr {$ox + [lindex $tb 2] - 0.175}]]]
-        foreach e $ends {
-            lassign $e net tx
-            rect mcon [expr {$tx - 0.085}] [expr {$ty1 + 0.2}] [expr {$tx + 0.085}] [expr {$ty2 - 0.2}]
-            rect m1 [expr {$tx - 0.175}] [expr {$ty1 + 0.14}] [expr {$tx + 0.175}] [expr {$ty2 - 0.14}]
-            set yl [lindex $ylev [lsearch -exact $levels $net]]
+        set lx1 [expr {$ox + [lindex $tb 0]}]
+        set lx2 [expr {$ox + [lindex $tb 2]}]
+
+        if {$bank} {
+            # bars across the legs' contacts, the top bar up into the ring
+            rect m1 [expr {$lx1 + 0.03}] [expr {$ty1 + 0.14}] [expr {$lx2 - 0.03}] [expr {$ty1 + 1.96}]
+            rect m1 [expr {$lx1 + 0.03}] [expr {$ty2 - 1.96}] [expr {$lx2 - 0.03}] [expr {$ty2 - 0.14}]
+            set cx [expr {($lx1 + $lx2) / 2.0}]
+            rect m1 [expr {$cx - 0.3}] [expr {$ty2 - 1.0}] [expr {$cx + 0.3}] [expr {$ry2 - 0.1}]
+            set tx [expr {$lx1 + $w / 2.0}]
+            set yl [lindex $ylev [lsearch -exact $levels $b]]
             rect m1 [expr {$tx - 0.15}] [expr {$yl - 0.18}] [expr {$tx + 0.15}] [expr {$ty1 + 0.3}]
             via1 $tx [expr {$yl - 0.13}] [expr {$yl + 0.13}]
-            dict lappend reach $net $tx
+            dict lappend reach $b $tx
+        } else {
+            # terminals at the two outer legs
+            set ends [list [list $a [expr {$lx1 + 0.175}]] [list $b [expr {$lx2 - 0.175}]]]
+            foreach e $ends {
+                lassign $e net tx
+                rect mcon [expr {$tx - 0.085}] [expr {$ty1 + 0.2}] [expr {$tx + 0.085}] [expr {$ty2 - 0.2}]
+                rect m1 [expr {$tx - 0.175}] [expr {$ty1 + 0.14}] [expr {$tx + 0.175}] [expr {$ty2 - 0.14}]
+                set yl [lindex $ylev [lsearch -exact $levels $net]]
+                rect m1 [expr {$tx - 0.15}] [expr {$yl - 0.18}] [expr {$tx + 0.15}] [expr {$ty1 + 0.3}]
+                via1 $tx [expr {$yl - 0.13}] [expr {$yl + 0.13}]
+                dict lappend reach $net $tx
+            }
         }
+        set rx [expr {$rx2 - 0.8}]
 
         # guard ring, over an n-well for a body on vdd
         # The bottom side carries no met1, because the terminal straps cross it.
         ring [expr {$well eq "vdd" ? "p" : "n"}] $rx1 $ry1 $rx2 $ry2 0
         lappend rings [list $well $rx1 $ry1 $rx2 $ry2]
         set ry [expr {$ry1 + 0.12}]
-        set rx [expr {($rx1 + $rx2) / 2.0}]
-        rect mcon [expr {$rx - 0.5}] $ry [expr {$rx + 0.5}] [expr {$ry + 0.17}]
-        rect m1 [expr {$rx - 0.56}] [expr {$ry - 0.03}] [expr {$rx + 0.56}] [expr {$ry + 0.2}]
+        rect mcon [expr {$rx - 0.3}] $ry [expr {$rx + 0.3}] [expr {$ry + 0.17}]
+        rect m1 [expr {$rx - 0.4}] [expr {$ry - 0.03}] [expr {$rx2 - 0.03}] [expr {$ry + 0.2}]
         set yl [lindex $ylev [lsearch -exact $levels $well]]
         rect m1 [expr {$rx - 0.15}] [expr {$yl - 0.18}] [expr {$rx + 0.15}] $ry
         via1 $rx [expr {$yl - 0.13}] [expr {$yl + 0.13}]
@@ -350,6 +383,8 @@ proc olecs_csa::ccov {size strip} {
 
 # MIM capacitors, one per {top bottom size}
 proc olecs_csa::mimrow {x0 y0 caps levels strip} {
+    variable kind
+    set kind m
     set level 0.8
     set n [llength $levels]
     set ylev {}
@@ -410,67 +445,6 @@ proc olecs_csa::welltap {x y} {
     via1 $x [expr {$y - 0.13}] [expr {$y + 0.13}]
 }
 
-# PMOS filter capacitors filling a box, rows of one many-fingered device each
-# Rails and stripes run across the whole row, so that the caller's met3 trunks can drop onto
-# any of them. Returns the rail and stripe centres by net, the summed width, and the east
-# edge and top of the rows.
-proc olecs_csa::capbank {x1 y1 x2 y2 l} {
-    variable lines
-    set pfet sky130_fd_pr__pfet_01v8_lvt
-    set gap 1.0
-
-    # rows as wide as fits, under 26 um so that no diffusion is 15 um from the ring's taps
-    set best 0
-    for {set n 1} {$n <= 4} {incr n} {
-        set fit [expr {min(26.0, floor((($y2 - $y1 - ($n - 1) * $gap) / $n - 3.62) * 20) / 20.0)}]
-        if {$n * $fit > $best} {
-            set best [expr {$n * $fit}]
-            set rows $n
-            set w $fit
-        }
-    }
-    set one [device $pfet w $w l $l nf 1 guard 0 topc 1 botc 0]
-    set bb [dict get $one bbox]
-    set nf [expr {int(floor(($x2 - $x1 - 2.82 - ([lindex $bb 2] - [lindex $bb 0])) / ($l + 0.29))) + 1}]
-    set centres [dict create]
-    set y $y1
-    for {set k 0} {$k < $rows} {incr k} {
-        set first [llength $lines]
-        set r [mosrow $x1 $y p vdd [list [list $pfet $w $l $nf pbias t vdd s vdd]] {{vdd -1.5 1.5}} {pbias} {}]
-        set east [lindex $r 0]
-        foreach ln [lrange $lines $first end] {
-            lassign $ln net ya yb
-            if {$net eq "pbias"} {
-                rect m2 $x1 $ya [expr {$east - 0.8}] $yb
-            } else {
-                rect m2 $x1 $ya $east $yb
-            }
-            if {$net eq "pbias" || $yb - $ya > 1.0} {
-                dict lappend centres $net [expr {($ya + $yb) / 2.0}]
-            }
-        }
-        set lines [lrange $lines 0 [expr {$first - 1}]]
-
-        # vdd over the ring's top side, joined to the stripe and the ring line on the east side
-        # The gate rail then sees vdd on met2 at both sides, and nothing of the rows around.
-        set ytop [lindex $r 1]
-        rect m2 $x1 [expr {$ytop - 0.38}] $east [expr {$ytop - 0.03}]
-        rect m2 [expr {$east - 0.41}] [expr {$y + 0.03}] $east [expr {$ytop - 0.03}]
-        set y [expr {[lindex $r 1] + $gap}]
-    }
-    set top [expr {$y - $gap}]
-    rect nwell [expr {$x1 - 0.25}] [expr {$y1 - 0.25}] [expr {$east + 0.25}] [expr {$top + 0.25}]
-    return [list $centres [expr {$nf * $w * $rows}] $east $top]
-}
-
-# met3 trunk at x from ya to yb, with vias onto the given rail or stripe centres
-proc olecs_csa::trunk {x ya yb rails half} {
-    rect m3 [expr {$x - 0.3}] $ya [expr {$x + 0.3}] $yb
-    foreach yc $rails {
-        rect via2 [expr {$x - 0.2}] [expr {$yc - $half}] [expr {$x + 0.2}] [expr {$yc + $half}]
-    }
-}
-
 proc olecs_csa::build {} {
     variable lines
     variable scale
@@ -483,159 +457,177 @@ proc olecs_csa::build {} {
 
     # device sizes in um: finger width, length, fingers per unit, units per side
     set pair_w 25;     set pair_l 0.8;    set pair_units 20
-    set tail_w 24;     set tail_l 2;      set tail_nf 30
-    set tcasc_w 24;    set tcasc_l 1;     set tcasc_nf 40
-    set sink_w 15;     set sink_l 6;      set sink_units 6
+    set tail_w 24;     set tail_l 2;      set tail_nf 60
+    set tcasc_w 24;    set tcasc_l 2;     set tcasc_nf 80
+    set sink_w 20.75;  set sink_l 6;      set sink_units 4
     set cn_w 10;       set cn_l 1;        set cn_units 2
-    set boost_w 10;    set boost_l 2;     set boost_units 2
-    set bcap_w 10;     set bcap_l 10
+    set boost_w 10;    set boost_l 2;     set boost_units 8
+    set bcap_w 10;     set bcap_l 20;     set bcap_nf 2
     set load_w 10;     set load_l 2;      set load_units 4
-    set cp_w 10;       set cp_l 1.2;      set cp_units 8
-    set bsrc_w 4.8;    set bsrc_l 4;      set bsrc_units 2
-    set fsrc_w 5;      set fsrc_l 2;      set fsrc_nf 4
-    set cnsrc_w 2.6;   set cnsrc_l 4;     set cnsrc_nf 1
-    set pdiode_w 6;    set pdiode_l 2;    set pdiode_nf 8
-    set cpdiode_w 0.42; set cpdiode_l 1.05; set cpdiode_nf 1
+    set cp_w 15;       set cp_l 1.2;      set cp_units 8
+    set bsrc_w 9.6;    set bsrc_l 4;      set bsrc_units 4
+    set bdiode_w 9.6;  set bdiode_l 4;    set bdiode_nf 8
+    set fsrc_w 10.2;   set fsrc_l 4;      set fsrc_nf 4
+    set pdiode_w 12;   set pdiode_l 2;    set pdiode_nf 24
+    set pbdiode_w 6.15; set pbdiode_l 2;  set pbdiode_nf 2
+    set cnsrc_w 6.15;  set cnsrc_l 2;     set cnsrc_nf 2
     set tcsrc_w 1;     set tcsrc_l 2;     set tcsrc_nf 1
     set ref_w 10;      set ref_l 6;       set ref_nf 1
-    set refp_w 10;     set refp_l 6;      set refp_nf 1
-    set refc_w 10;     set refc_l 1;      set refc_nf 2
+    set refp_w 10;     set refp_l 6;      set refp_nf 3
+    set refc_w 10;     set refc_l 3;      set refc_nf 6
+    set pbsink_w 2.5;  set pbsink_l 6;    set pbsink_nf 1
     set tcsink_w 2.5;  set tcsink_l 6;    set tcsink_nf 1
-    set cpsink_w 10;   set cpsink_l 1;    set cpsink_nf 1
-    set cndiode_w 1;   set cndiode_l 7.5; set cndiode_nf 1
+    set bsink_w 8;     set bsink_l 6;     set bsink_nf 1
+    set bsinkc_w 10;   set bsinkc_l 1;    set bsinkc_nf 1
+    set cndiode_w 1;   set cndiode_l 10;  set cndiode_nf 1
     set fdiode_w 10;   set fdiode_l 1;    set fdiode_nf 2
     set fsink_w 10;    set fsink_l 1;     set fsink_nf 4
     set fcasc_w 10;    set fcasc_l 0.9;   set fcasc_nf 2
     set follow_w 1.5;  set follow_l 0.9;  set follow_nf 1
-    set moscap_w 20;   set moscap_l 20;   set moscap_nf 2
-    set pbcap_w 4.8;   set pbcap_l 5
-    set res_segments 40; set res_seglength 25
-    set comp_size 19.93; set trim_size 15; set mim_strip 1.6
-    set filter_l 5
+    set pccap_w 20;    set pccap_nf 2
+    set tccap_w 25;    set tccap_nf 8
+    set nbcap_w 20;    set nbcap_nf 4
+    set nccap_w 25;    set nccap_nf 8
+    set cap_l 20
+    set comp_size 19.93; set comp_count 5; set mim_strip 1.6
 
     set pfet sky130_fd_pr__pfet_01v8_lvt
     set nlvt sky130_fd_pr__nfet_01v8_lvt
     set nfet sky130_fd_pr__nfet_01v8
     set nvt sky130_fd_pr__nfet_03v3_nvt
 
-    set x0 28.0
+    set x0 41.0
     set gap 2.6
     set y 6.0
 
-    # compensation and ripple-trim capacitors
+    # compensation capacitors
     set caps {}
-    for {set k 0} {$k < 4} {incr k} {
+    for {set k 0} {$k < $comp_count} {incr k} {
         lappend caps [list high vss $comp_size]
     }
-    lappend caps [list fold_ref vdd $trim_size]
-    set r [mimrow $x0 $y $caps {high vss fold_ref vdd} $mim_strip]
+    set r [mimrow $x0 $y $caps {high vss} $mim_strip]
     set xmax [lindex $r 0]
-    set mim_east [lindex $r 0]
     set y [expr {[lindex $r 1] + $gap}]
 
-    # bias filter resistors
-    # The tcasc chain is turned end for end and its level line sits between pcasc and tcdiode,
-    # away from ncdiode, which follows vss.
-    set chains {{pdiode pbias vdd} {pcdiode pcasc vdd} {tcasc tcdiode vdd} {ncdiode ncasc vss}}
-    set res_y $y
-    set r [resrow $x0 $y $chains $res_segments $res_seglength \
-        {pdiode pbias pcdiode pcasc tcasc tcdiode ncdiode ncasc vdd vss}]
-    set xmax [expr {max($xmax, [lindex $r 0])}]
-    set level_low [lindex [lsearch -inline -index 0 $lines tcdiode] 1]
-    foreach ring [lindex $r 2] {
-        lassign $ring well - ring_bottom ring_east
-        if {$well eq "vdd"} {set level_east [expr {$ring_east + 0.25}]}
-        set res_east $ring_east
+    # bias resistors: those with a body on vdd to the west, the NMOS gate filters to the east
+    # The level lines of the nets that follow vdd sit next to the rings, vss between the groups.
+    # Legs are {length count}. Magic extracts a snake about 4 um shorter than its legs (the end
+    # contacts) and 0.12 um longer for each bend, so XRpb's 46 um is two legs of 25 um.
+    set chains {
+        {tcdiode tcasc vdd 0p35 50 20}
+        {pbx pcasc vdd 0p35 25 2}
+        {vdd tcs vdd 0p35 12 1}
+        {vdd psrc vdd 1p41 6.7 1}
+        {vdd ts1 vdd 1p41 6.7 5}
+        {vdd ts2 vdd 1p41 6.7 5}
+        {ibias nbias vss 0p35 50 40}
+        {ncdiode ncasc vss 0p35 50 20}
     }
-    set y [expr {[lindex $r 1] + $gap}]
-
-    # filter capacitors to vdd
-    set units {}
-    foreach g {pbias pbias pcasc tcasc} {
-        lappend units [list $pfet $moscap_w $moscap_l $moscap_nf $g t vdd s vdd]
-    }
-    set moscap_y $y
-    set r [mosrow $x0 $y p vdd $units {{vdd -1.5 1.5}} {pbias pcasc tcasc} {}]
+    set r [resrow $x0 $y $chains {tcdiode tcasc pbx pcasc tcs psrc ts1 ts2 vdd vss ibias nbias ncdiode ncasc}]
     set xmax [expr {max($xmax, [lindex $r 0])}]
-    set moscap_east [lindex $r 0]
-    set moscap_top [lindex $r 1]
     set y [expr {[lindex $r 1] + $gap}]
 
-    # PMOS bias sources and diodes
+    # NMOS gate filter capacitors to vss
+    set units [list \
+        [list $nfet $nbcap_w $cap_l $nbcap_nf nbias t vss s vss] \
+        [list $nfet $nccap_w $cap_l $nccap_nf ncasc t vss s vss]]
+    set r [mosrow $x0 $y n vss $units {{vss -1.5 1.5}} {nbias ncasc} {}]
+    set xmax [expr {max($xmax, [lindex $r 0])}]
+    set y [expr {[lindex $r 1] + $gap}]
+
+    # PMOS cascode gate filter capacitors to vdd
+    set units [list \
+        [list $pfet $pccap_w $cap_l $pccap_nf pcasc t vdd s vdd] \
+        [list $pfet $tccap_w $cap_l $tccap_nf tcasc t vdd s vdd]]
+    set r [mosrow $x0 $y p vdd $units {{vdd -1.5 1.5}} {pcasc tcasc} {}]
+    set xmax [expr {max($xmax, [lindex $r 0])}]
+    set y [expr {[lindex $r 1] + $gap}]
+
+    # boost loads, their diode and the follower source, all on bbias
     set units {}
-    foreach side {gate_out gate_ref gate_ref gate_out} {
+    foreach side {out ref ref out} {
         for {set k 0} {$k < $bsrc_units / 2} {incr k} {
-            lappend units [list $pfet $bsrc_w $bsrc_l 2 pdiode t $side s vdd]
+            lappend units [list $pfet $bsrc_w $bsrc_l 2 bbias t gate_$side s vdd]
         }
     }
-    lappend units [list $pfet $fsrc_w $fsrc_l $fsrc_nf pdiode t fbias s vdd]
-    lappend units [list $pfet $cnsrc_w $cnsrc_l $cnsrc_nf tcdiode t ncdiode s vdd]
-    lappend units [list $pfet $pdiode_w $pdiode_l $pdiode_nf pdiode b pdiode t vdd]
-    lappend units [list $pfet $cpdiode_w $cpdiode_l $cpdiode_nf pcdiode b pcdiode t vdd]
-    lappend units [list $pfet $tcsrc_w $tcsrc_l $tcsrc_nf tcdiode b tcdiode t vdd]
-    lappend units [list $pfet $pbcap_w $pbcap_l 2 pbias t vdd s vdd]
-    set stripes {{gate_out -2.2 -1.7} {fbias -1.2 -0.7} {vdd -0.15 0.15} {ncdiode 0.7 1.2} {gate_ref 1.7 2.2}}
-    set first [llength $lines]
-    set r [mosrow $x0 $y p vdd $units $stripes {pbias pdiode pcdiode tcdiode} {pdiode pcdiode tcdiode}]
+    lappend units [list $pfet $bdiode_w $bdiode_l $bdiode_nf bbias t bbias b vdd]
+    lappend units [list $pfet $fsrc_w $fsrc_l $fsrc_nf bbias t fbias b vdd]
+    # the two boost outputs side by side in the middle, each with one vdd stripe beyond it
+    set stripes {{vdd -3.4 -2.6} {gate_out -1.6 -0.8} {gate_ref 0.8 1.6} {vdd 2.6 3.4}}
+    set r [mosrow $x0 $y p vdd $units $stripes {bbias} {bbias fbias}]
     set xmax [expr {max($xmax, [lindex $r 0])}]
-    set bias_rail [lsearch -inline -index 0 [lrange $lines $first end] pbias]
-    set bias_east [expr {[lindex $r 0] + 0.25}]
     set y [expr {[lindex $r 1] + $gap}]
 
-    # cascoded mirror load
+    # tail replica, cascode bias diodes and the tail cascode's diode
+    # tcs is narrowest, so its stripe sits on the centre line and the others clear it.
+    set units [list \
+        [list $pfet $pdiode_w $pdiode_l $pdiode_nf pbias t pbias b psrc] \
+        [list $pfet $pbdiode_w $pbdiode_l $pbdiode_nf pbx t pbx b vdd] \
+        [list $pfet $cnsrc_w $cnsrc_l $cnsrc_nf pbx t ncdiode b vdd] \
+        [list $pfet $tcsrc_w $tcsrc_l $tcsrc_nf tcdiode t tcdiode b tcs]]
+    set stripes {{psrc -5.0 -1.2} {tcs -0.3 0.3} {vdd 0.8 2.6}}
+    set r [mosrow $x0 $y p vdd $units $stripes {pbias pbx tcdiode} {pbias pbx ncdiode tcdiode}]
+    set xmax [expr {max($xmax, [lindex $r 0])}]
+    set y [expr {[lindex $r 1] + $gap}]
+
+    # cascoded mirror load, the cascodes at the channel end
+    # high runs only over the cascodes, at the edge of their wider diffusion and between two vss
+    # shields, because every other net of this row follows vdd: 24 fF from high to mirror and
+    # 12 fF to load_ref beside it had cost 1.5 dB of rejection. The cascodes' drains take the
+    # middle column of each unit, so that no drain of one side stands beside one of the other.
     set units {}
+    for {set k 0} {$k < $cp_units / 2} {incr k} {
+        foreach side {out ref ref out} {
+            set drain [expr {$side eq "out" ? "high" : "mirror"}]
+            lappend units [list $pfet $cp_w $cp_l 2 pcasc b load_$side s $drain]
+        }
+    }
     for {set k 0} {$k < $load_units / 2} {incr k} {
         foreach side {out ref ref out} {
             lappend units [list $pfet $load_w $load_l 2 mirror t load_$side s vdd]
         }
     }
-    for {set k 0} {$k < $cp_units / 2} {incr k} {
-        foreach side {out ref ref out} {
-            set drain [expr {$side eq "out" ? "high" : "mirror"}]
-            lappend units [list $pfet $cp_w $cp_l 2 pcasc b $drain s load_$side]
-        }
-    }
-    set stripes {{vdd -4.0 -2.8} {load_out -2.3 -1.1} {load_ref -0.6 0.6} {high 1.1 2.3} {mirror 2.8 4.0}}
-    set r [mosrow $x0 $y p vdd $units $stripes {mirror} {pcasc}]
+    set stripes {{high -6.6 -5.8} {vdd -4.0 -2.8} {load_out -2.3 -1.1} {load_ref -0.6 0.6} {mirror 1.1 2.3}}
+    set shields {{vss -7.35 -7.0} {vss -5.4 -5.05}}
+    set r [mosrow $x0 $y p vdd $units $stripes {mirror} {pcasc} {} 0.6 $shields]
     set xmax [expr {max($xmax, [lindex $r 0])}]
-    set load_east [lindex $r 0]
     set y [expr {[lindex $r 1] + $gap}]
     set yout [expr {$y - $gap / 2.0}]
 
-    # native follower, its cascode and the ncasc capacitor
+    # native follower and its cascode
     set units {}
-    lappend units [list $nfet $moscap_w $moscap_l $moscap_nf ncasc t vss s vss]
     lappend units [list $nvt $fcasc_w $fcasc_l $fcasc_nf ncasc t vdd s fdrain]
     lappend units [list $nvt $follow_w $follow_l $follow_nf high t fdrain s out]
-    set stripes {{vss -4.5 -2.0} {fdrain -0.65 -0.1} {out 0.1 0.65} {vdd 2.0 4.5}}
+    set stripes {{fdrain -0.65 -0.1} {out 0.1 0.65} {vdd 2.0 4.5}}
     set r [mosrow $x0 $y none vss $units $stripes {ncasc high} {vss} {} 1.5]
     set xmax [expr {max($xmax, [lindex $r 0])}]
-    set follower_east [lindex $r 0]
     set y [expr {[lindex $r 1] + $gap}]
 
-    # NMOS references and follower sink
+    # NMOS references, bias sinks and the follower sink
     set units {}
     lappend units [list $nlvt $ref_w $ref_l $ref_nf ibias b ibias t vss]
-    lappend units [list $nlvt $refp_w $refp_l $refp_nf ibias b refc s vss]
-    lappend units [list $nfet $refc_w $refc_l $refc_nf ncasc b pdiode t refc]
-    lappend units [list $nlvt $tcsink_w $tcsink_l $tcsink_nf ibias b tcdiode t vss]
-    lappend units [list $nfet $cpsink_w $cpsink_l $cpsink_nf fbias b pcdiode t vss]
+    lappend units [list $nlvt $refp_w $refp_l $refp_nf nbias b refc s vss]
+    lappend units [list $nfet $refc_w $refc_l $refc_nf ncasc b pbias t refc]
+    lappend units [list $nlvt $pbsink_w $pbsink_l $pbsink_nf nbias b pcasc t vss]
+    lappend units [list $nlvt $tcsink_w $tcsink_l $tcsink_nf nbias b tcdiode t vss]
+    lappend units [list $nlvt $bsink_w $bsink_l $bsink_nf nbias b bsc s vss]
+    lappend units [list $nfet $bsinkc_w $bsinkc_l $bsinkc_nf ncasc b bbias t bsc]
     lappend units [list $nfet $cndiode_w $cndiode_l $cndiode_nf ncdiode b ncdiode t vss]
     lappend units [list $nfet $fdiode_w $fdiode_l $fdiode_nf fbias b fbias t vss]
     lappend units [list $nfet $fsink_w $fsink_l $fsink_nf fbias b out t vss]
-    set r [mosrow $x0 $y n vss $units {{vss -0.3 0.3} {refc 1.5 2.5}} \
-        {ibias pdiode tcdiode pcdiode ncdiode fbias out} {ibias fbias ncdiode ncasc}]
+    set r [mosrow $x0 $y n vss $units {{bsc -2.5 -1.5} {vss -0.3 0.3} {refc 1.5 2.5}} \
+        {ibias pbias pcasc tcdiode bbias ncdiode fbias out} {ibias nbias ncasc ncdiode fbias}]
     set xmax [expr {max($xmax, [lindex $r 0])}]
-    set follower_east [expr {max($follower_east, [lindex $r 0])}]
     set y [expr {[lindex $r 1] + $gap}]
 
-    # regulated cascodes and their boosts
+    # regulated cascodes, their boosts and the boost gate capacitors
+    # The cascodes' drains take the middle column of each unit, as in the mirror load.
     set units {}
     for {set k 0} {$k < $cn_units / 2} {incr k} {
-        lappend units [list $nfet $cn_w $cn_l 2 gate_out b high s fold_out]
-        lappend units [list $nfet $cn_w $cn_l 2 gate_ref t mirror s fold_ref]
-        lappend units [list $nfet $cn_w $cn_l 2 gate_ref t mirror s fold_ref]
-        lappend units [list $nfet $cn_w $cn_l 2 gate_out b high s fold_out]
+        lappend units [list $nfet $cn_w $cn_l 2 gate_out b fold_out s high]
+        lappend units [list $nfet $cn_w $cn_l 2 gate_ref t fold_ref s mirror]
+        lappend units [list $nfet $cn_w $cn_l 2 gate_ref t fold_ref s mirror]
+        lappend units [list $nfet $cn_w $cn_l 2 gate_out b fold_out s high]
     }
     for {set k 0} {$k < $boost_units / 2} {incr k} {
         lappend units [list $nlvt $boost_w $boost_l 2 fold_out b gate_out s vss]
@@ -643,27 +635,25 @@ proc olecs_csa::build {} {
         lappend units [list $nlvt $boost_w $boost_l 2 fold_ref t gate_ref s vss]
         lappend units [list $nlvt $boost_w $boost_l 2 fold_out b gate_out s vss]
     }
-    lappend units [list $nfet $bcap_w $bcap_l 1 gate_out b vss s vss]
-    lappend units [list $nfet $bcap_w $bcap_l 1 gate_ref t vss s vss]
+    lappend units [list $nfet $bcap_w $bcap_l $bcap_nf gate_out b vss s vss]
+    lappend units [list $nfet $bcap_w $bcap_l $bcap_nf gate_ref t vss s vss]
     set stripes {{high -4.35 -3.45} {fold_out -3.05 -2.15} {gate_out -1.75 -0.85} {vss -0.45 0.45}
                  {gate_ref 0.85 1.75} {fold_ref 2.15 3.05} {mirror 3.45 4.35}}
     set r [mosrow $x0 $y n vss $units $stripes {gate_ref fold_ref} {gate_out fold_out}]
     set xmax [expr {max($xmax, [lindex $r 0])}]
-    set follower_east [expr {max($follower_east, [lindex $r 0])}]
     set y [expr {[lindex $r 1] + $gap}]
 
     # fold sinks
     set units {}
     for {set k 0} {$k < $sink_units / 2} {incr k} {
         foreach side {out ref ref out} {
-            lappend units [list $nlvt $sink_w $sink_l 2 ibias b fold_$side s vss]
+            lappend units [list $nlvt $sink_w $sink_l 2 nbias b fold_$side s vss]
         }
     }
     set h [expr {$sink_w / 2.0}]
     set stripes [list [list fold_out [expr {0.5 - $h}] [expr {3.5 - $h}]] {vss -1.5 1.5} \
         [list fold_ref [expr {$h - 3.5}] [expr {$h - 0.5}]]]
-    set sink_y $y
-    set r [mosrow $x0 $y n vss $units $stripes {} {ibias}]
+    set r [mosrow $x0 $y n vss $units $stripes {} {nbias}]
     set xmax [expr {max($xmax, [lindex $r 0])}]
     set y [expr {[lindex $r 1] + $gap}]
 
@@ -683,25 +673,29 @@ proc olecs_csa::build {} {
     set xmax [expr {max($xmax, [lindex $r 0])}]
     set y [expr {[lindex $r 1] + $gap + 0.4}]
 
-    # tail cascode and the tail source in two halves
-    # The cascode sits at the channel end and the tail stripe at the bottom, so that neither
-    # the tail line nor the tcasc rail passes the pbias gates, and vdd runs beside the pbias rail.
-    set units {}
-    lappend units [list $pfet $tcasc_w $tcasc_l $tcasc_nf tcasc b tail s tail_top]
-    lappend units [list $pfet $tail_w $tail_l $tail_nf pbias t tail_top s vdd]
-    lappend units [list $pfet $tail_w $tail_l $tail_nf pbias t tail_top s vdd]
-    set h [expr {min($tail_w, $tcasc_w) / 2.0}]
-    set stripes [list [list tail [expr {0.5 - $h}] [expr {3.5 - $h}]] {tail_top -1.5 1.5} \
-        [list vdd [expr {$h - 3.5}] [expr {$h - 0.5}]]]
-    set r [mosrow $x0 $y p vdd $units $stripes {pbias} {tcasc}]
+    # tail cascode, its gate rail at the bottom and away from pbias
+    set units [list [list $pfet $tcasc_w $tcasc_l $tcasc_nf tcasc b tail s tail_top]]
+    set h [expr {$tcasc_w / 2.0}]
+    set stripes [list [list tail [expr {0.5 - $h}] [expr {3.5 - $h}]] {tail_top -1.5 1.5}]
+    set r [mosrow $x0 $y p vdd $units $stripes {} {tcasc}]
+    set xmax [expr {max($xmax, [lindex $r 0])}]
+    set y [expr {[lindex $r 1] + $gap}]
+
+    # tail in two halves, each on its own degeneration
+    set units [list \
+        [list $pfet $tail_w $tail_l $tail_nf pbias t tail_top s ts1] \
+        [list $pfet $tail_w $tail_l $tail_nf pbias t tail_top s ts2]]
+    set h [expr {$tail_w / 2.0}]
+    set stripes [list [list tail_top [expr {0.5 - $h}] [expr {3.5 - $h}]] {ts1 -1.5 1.5} \
+        [list ts2 [expr {$h - 3.5}] [expr {$h - 0.5}]]]
+    set r [mosrow $x0 $y p vdd $units $stripes {pbias} {}]
     set xmax [expr {max($xmax, [lindex $r 0])}]
     set ytop [lindex $r 1]
 
     # outline
     set xeast [snap [expr {$xmax + 3.0}]]
     set height [snap [expr {$ytop + 3.0 + 4.0}]]
-    set rail_top 4.0
-    rect m3 0 0 $xeast $rail_top
+    rect m3 0 0 $xeast 4.0
     rect m3 0 [expr {$height - 4.0}] $xeast $height
 
     # nets carried by the channel
@@ -709,32 +703,40 @@ proc olecs_csa::build {} {
     foreach ln $lines {
         dict incr count [lindex $ln 0]
     }
-    # The filtered gates and their diodes come next to vdd, so that no line of another net
-    # passes under their tracks.
-    set shielded {pcasc pcdiode pbias pdiode tcasc tcdiode}
-    set tracks {}
-    foreach net [list vdd {*}$shielded vss ibias vref_csa out] {
-        lappend tracks $net
-    }
+    # The nets that follow vdd come next to vdd and run over an n-well; those referred to vss
+    # come after vss, over the substrate.
+    set shielded {pbias psrc ts1 ts2 tcs tcdiode tcasc pbx pcasc bbias}
+    # A vss shield (|) stands between the high-impedance nets and beside each side's own nets,
+    # because 0.4 um from its neighbour a track couples some 0.1 fF/um to it.
+    set order [list vdd {*}$shielded vss nbias ncasc ncdiode ibias vref_csa | high out | gate_out | \
+        gate_ref | fold_out | fold_ref | tail |]
     foreach ln $lines {
         lassign $ln net y1 y2 xw xe dir
-        if {$dir eq "w" && [dict get $count $net] > 1 && [lsearch -exact $tracks $net] < 0} {
-            lappend tracks $net
+        if {$dir eq "w" && [dict get $count $net] > 1 && [lsearch -exact $order $net] < 0} {
+            lappend order $net
         }
     }
+    set tracks [lsearch -all -inline -not -exact $order |]
     set pitch 1.0
     set tx0 2.0
     set ymin [dict create]
     set ymax [dict create]
     set xtrack [dict create]
+    set shields {}
     set k 0
-    foreach net $tracks {
-        dict set xtrack $net [expr {$tx0 + $k * $pitch}]
+    foreach net $order {
+        if {$net eq "|"} {
+            lappend shields [list [expr {$tx0 + $k * $pitch}] [lindex $order [expr {$k - 1}]] \
+                [lindex $order [expr {$k + 1}]]]
+        } else {
+            dict set xtrack $net [expr {$tx0 + $k * $pitch}]
+        }
         incr k
     }
     if {$tx0 + $k * $pitch > $x0 - 1.0} {
         error "channel needs [expr {$tx0 + $k * $pitch}] um"
     }
+    puts "olecs_csa channel tracks, west to east: $order"
 
     # lines into the channel or out to the east edge
     foreach ln $lines {
@@ -776,9 +778,25 @@ proc olecs_csa::build {} {
         rect m3 [expr {$tx - 0.3}] $t1 [expr {$tx + 0.3}] $t2
     }
 
-    # n-well under the filtered bias tracks, tied to vdd
-    # Over bare substrate these long tracks coupled to vss, and that pulled the filtered gates
-    # off vdd. Only nets that follow vdd run over the well.
+    # vss shields from the vss rail up past their neighbours
+    foreach sh $shields {
+        lassign $sh tx west east
+        set t2 [tcl::mathfunc::max {*}[lmap net [list $west $east] {
+            expr {[dict exists $ymax $net] ? [dict get $ymax $net] : 0}}]]
+        rect m3 [expr {$tx - 0.3}] 0 [expr {$tx + 0.3}] [expr {$t2 + 0.3}]
+    }
+
+    # internal nets named on their tracks, so that the extracted netlist keeps the schematic's names
+    foreach net $tracks {
+        if {[lsearch -exact {vdd vss ibias vref_csa out in} $net] >= 0} continue
+        set tx [dict get $xtrack $net]
+        set ty [expr {([dict get $ymin $net] + [dict get $ymax $net]) / 2.0}]
+        box values {*}[lmap v [list [expr {$tx - 0.2}] [expr {$ty - 0.2}] [expr {$tx + 0.2}] [expr {$ty + 0.2}]] \
+            {expr {round([snap $v] / $scale)}}]
+        label $net c metal3
+    }
+
+    # n-well under the tracks of the nets that follow vdd, tied to vdd where vdd lines cross
     set xs [lmap net $shielded {dict get $xtrack $net}]
     set wx1 [expr {[tcl::mathfunc::min {*}$xs] - 0.4}]
     set wx2 [expr {[tcl::mathfunc::max {*}$xs] + 0.4}]
@@ -792,80 +810,13 @@ proc olecs_csa::build {} {
         }
     }
 
-    # n-well under the filtered gate lines between the channel and their rows, and under
-    # the filter resistors' level lines
+    # and under their lines from the channel into the PMOS rows, whose well it joins
     foreach ln $lines {
-        lassign $ln net y1 y2
-        if {[lsearch -exact {pbias pcasc tcasc} $net] >= 0 && $y1 > $wy1 + 5.0} {
+        lassign $ln net y1 y2 xw xe dir kind
+        if {$kind eq "p" && [lsearch -exact $shielded $net] >= 0} {
             rect nwell [expr {$wx2 - 0.1}] [expr {$y1 - 0.6}] [expr {$x0 + 0.1}] [expr {$y2 + 0.6}]
         }
     }
-    rect nwell [expr {$wx2 - 0.1}] [expr {$level_low - 0.2}] $level_east [expr {$ring_bottom - 0.2}]
-
-    # n-well over the channel's top end and above the tail row, where only vdd and pbias run
-    set clear 0
-    foreach net $tracks {
-        if {$net ne "vdd" && [lsearch -exact $shielded $net] < 0} {
-            set clear [expr {max($clear, [dict get $ymax $net] + 0.8)}]
-        }
-    }
-    rect nwell $wx1 $clear [expr {$xmax + 0.25}] [expr {$ytop + 2.5}]
-
-    # pbias filter capacitors in the free area east of the rows
-    # Thin-oxide PMOS at the tail's Vgs gives about two and a half times a MIM's capacitance
-    # per area and needs no met4, whose strips Magic couples to the substrate.
-    set east [expr {$xeast - 1.7}]
-    set px1 [expr {max($load_east, $bias_east) + 3.0}]
-    set c1x [expr {$res_east + 1.5}]
-    set c2x [expr {$moscap_east + 1.0}]
-    set banks [dict create]
-    foreach {name x1 y1 x2 y2} [list \
-        south [expr {$mim_east + 0.5}] [expr {$rail_top + 0.4}] $east [expr {$res_y - 0.3}] \
-        c1 $c1x [expr {$res_y + 0.7}] $east [expr {$moscap_y - 1.0}] \
-        c2 $c2x $moscap_y $east $moscap_top \
-        lower $px1 [expr {$moscap_top + 0.4}] $east [expr {$yout - 1.0}] \
-        upper [expr {$follower_east + 3.0}] [expr {$yout + 3.0}] $east [expr {$sink_y - 1.0}]] {
-        dict set banks $name [capbank $x1 $y1 $x2 $y2 $filter_l]
-        puts [format "filter bank %s: W = %.2f um, L = %g um" $name [lindex [dict get $banks $name] 1] $filter_l]
-    }
-    foreach name {south c1 c2 lower upper} {
-        lassign [dict get $banks $name] centres($name) - reach($name) top($name)
-    }
-
-    # n-well bridges, so that the banks share one well with the filter capacitor row
-    rect nwell [expr {$c1x - 0.25}] $top(south) [expr {$east + 0.25}] [expr {$res_y + 0.7}]
-    rect nwell [expr {$c1x - 0.25}] $top(c1) [expr {$east + 0.25}] $moscap_y
-    rect nwell $moscap_east $moscap_y $c2x $moscap_top
-    rect nwell [expr {$px1 - 1.4}] [expr {$moscap_top - 0.5}] [expr {$east + 0.25}] [expr {$yout + 3.0}]
-
-    # pbias from the bias row's rail, up across the out line into the lower and upper banks
-    set vx [expr {$px1 - 1.0}]
-    lassign $bias_rail - ry1 ry2 - rxe
-    rect m2 [expr {$rxe - 0.1}] $ry1 [expr {$vx + 0.2}] $ry2
-    rect nwell [expr {$bias_east - 0.5}] [expr {$ry1 - 0.8}] [expr {$vx + 1.0}] [expr {$ry2 + 1.6}]
-    set lower_rail [lindex [dict get $centres(lower) pbias] 0]
-    rect m2 [expr {$vx - 0.3}] [expr {$lower_rail - 0.2}] $px1 [expr {$lower_rail + 0.2}]
-    set rails [list [expr {($ry1 + $ry2) / 2.0}] $lower_rail {*}[dict get $centres(upper) pbias]]
-    trunk $vx [expr {$ry1 - 0.1}] [expr {[lindex $rails end] + 0.3}] $rails 0.15
-
-    # pbias down from the lower bank to the banks east of the resistors and below them
-    set tx [expr {$c2x + 1.5}]
-    set rails {}
-    foreach name {south c1 c2 lower} {
-        lappend rails {*}[dict get $centres($name) pbias]
-    }
-    trunk $tx [expr {[lindex $rails 0] - 0.3}] [expr {[lindex $rails end] + 0.3}] $rails 0.15
-
-    # vdd along the east side, tied to the filter capacitor row's ring through the lower bank
-    set vdd_x [expr {min($reach(south), $reach(c1), $reach(c2), $reach(lower), $reach(upper)) - 1.5}]
-    set stripes {}
-    foreach name {south c1 c2 lower upper} {
-        lappend stripes {*}[dict get $centres($name) vdd]
-    }
-    trunk $vdd_x [expr {[lindex $stripes 0] - 1.5}] [expr {[lindex $stripes end] + 1.5}] $stripes 1.0
-    set tx [expr {$px1 + 4.0}]
-    via1 $tx [expr {$moscap_top - 0.335}] [expr {$moscap_top - 0.075}]
-    rect m2 [expr {$tx - 0.3}] [expr {$moscap_top - 0.4}] [expr {$tx + 0.3}] [expr {$moscap_top + 0.78}]
 
     # bias inputs leave through the south edge under the vss rail
     foreach net {vref_csa ibias} {

@@ -6,13 +6,13 @@ namespace eval olecs_krummenacher {
     namespace import ::olecs_paint::*
 
     # pair: one row, common centroid, a1 is the finger with its drain on in
-    variable pair_order {a2 b1 b2 a1 a3 b3 b4 a4}
-    variable pair_w 0.5
+    variable pair_order {a2 b1 b2 a1 a3 b3 b4 a4 a5 b5}
+    variable pair_w 2
     variable pair_l 8
 
     # tail and its gate filter
-    variable tail_w 2
-    variable tail_l 8
+    variable tail_w 1
+    variable tail_l 20
     variable stack_w 20
     variable stack_l 1
     variable filter_w 0.42
@@ -27,12 +27,12 @@ namespace eval olecs_krummenacher {
     variable ref_w 1
     variable ref_l 8
 
-    # slow mirror and its degeneration, the eight 485 um segments drawn as one snake
+    # slow mirror and its degeneration, the eight 323 um segments drawn as one snake
     # Magic counts the snake's bends, so it extracts about 0.4% longer than the chain
     # in the netlist, inside the LVS tolerance.
     variable mirror_w 8
     variable mirror_l 4
-    variable degeneration_length 485
+    variable degeneration_length 323
     variable degeneration_segments 8
     variable degeneration_legs 63
 
@@ -306,7 +306,7 @@ proc olecs_krummenacher::build {} {
         [list w $tail_w l $tail_l nf 1 guard 1 topc 1 botc 0]
 
     # gate buses above the pair
-    set vref_bus [expr {[ring_top XMtail] + 1.1}]
+    set vref_bus [expr {max([ring_top XMtail], [ring_top $first_name]) + 1.1}]
     set out_bus [expr {$vref_bus + 1.0}]
 
     # bias level: filter capacitors, filter resistor, stack, replica and reference
@@ -484,7 +484,7 @@ proc olecs_krummenacher::build {} {
     set cfilter_east [expr {$cfilter_last_x + $cfilter_half + $cfilter_shield}]
     set cfilter_top [expr {$cfilter_bottom + $cfilter_size + 1.86 + $cfilter_shield}]
     rect metal3 $cfilter_west $cfilter_bottom $cfilter_east $cfilter_top
-    set apron_bottom [expr {$out_bus + 0.8}]
+    set apron_bottom [expr {$out_bus + 1.2}]
     set apron_west $cfilter_west
     foreach x [lsort -real [list $filter_drain_x $tail_gate_x]] {
         rect metal3 $apron_west $apron_bottom [expr {$x - 1.45}] $cfilter_bottom

@@ -39,7 +39,8 @@ def test_the_first_family_that_owns_a_net_takes_the_element():
 def test_the_core_table_on_a_small_core():
     _, core = split.flatten((CASES / "psrr_split_core.sp").read_text(), "olecs_core")
     chosen = split.assign(core, split.CORE_FAMILIES)
-    assert chosen == {"xmcap": "tail", "xmtail": "tail", "xrt": "tail", "xmbsrc": "boost", "xmcp": "mirror",
+    assert chosen == {"xmcap": "tail", "xmtail": "tail", "xrt": "tail", "xmtail2": "tail", "xrt2": "tail",
+                      "xmbsrc": "boost", "xmcp": "mirror",
                       "xrpb": "mirror", "cw5": "reference", "xmdummy": "rest", "xmgate": "rest", "cw1": "wiring",
                       "cw2": "rest", "cw3": "rest"}
     moved = split.moved(core, chosen)
@@ -53,7 +54,7 @@ def test_the_core_table_on_a_small_core():
 def test_the_deck_moves_every_vdd_connection():
     text, members = project_deck((CASES / "psrr_split_core.sp").read_text())
     assert {family: len(elements) for family, elements in members.items()} == {
-        "tail": 3, "reference": 1, "mirror": 2, "fold": 0, "boost": 1, "follower": 0, "krummenacher": 0,
+        "tail": 5, "reference": 1, "mirror": 2, "fold": 0, "boost": 1, "follower": 0, "krummenacher": 0,
         "injection": 0, "wiring": 1, "shaper": 1, "comparator": 1, "bench_csa": 3, "bench_krum": 3,
         "bench_sh": 3, "bench_cmp": 3, "rest": 4}
     core = lines_of(text, ".subckt olecs_core_split", ".ends olecs_core_split")

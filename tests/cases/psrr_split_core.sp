@@ -4,6 +4,9 @@
 XMcap vdd xcsa_pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=5
 XMtail xcsa_tail_top xcsa_pbias xcsa_ts1 vdd sky130_fd_pr__pfet_01v8_lvt w=24 l=2
 XRt xcsa_ts1 vdd vdd sky130_fd_pr__res_high_po_1p41 l=6.7
+* the other half, its source net left unnamed by the extraction
+XMtail2 xcsa_tail_top xcsa_pbias net_90_04_47_04 vdd sky130_fd_pr__pfet_01v8_lvt w=24 l=2
+XRt2 vdd net_90_04_47_04 vdd sky130_fd_pr__res_high_po_1p41 l=6.7
 * boost load gated from its own diode
 XMbsrc xcsa_gate_out xcsa_bbias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=19.2 l=4
 * cascode of the mirror load and its bias drop, gated from pcasc
