@@ -115,6 +115,19 @@ def project_deck(name, header, netlist):
 
 
 FAILURE = re.compile(r"^\s*Error|failed|aborted|Timestep too small|singular matrix", re.M | re.I)
+# ngspice tries dynamic gmin stepping first for an operating point and, when that fails, true gmin
+# stepping. An operating point that the second completes is converged, so only that sequence, as
+# ngspice prints it, is taken out before the search. Any other failure, and a fallback that does
+# not complete, still stops the run.
+RECOVERED = re.compile(r"^Warning: Dynamic gmin stepping failed\n"
+                       r"Note: Starting true gmin stepping\n"
+                       r"Note: True gmin stepping completed$", re.M)
+
+
+def failure(text):
+    """The first sign in an ngspice log that a run failed, or None."""
+    problem = FAILURE.search(RECOVERED.sub("", text))
+    return problem.group(0) if problem else None
 
 
 def run_decks(folder, decks, slots=1):
@@ -132,11 +145,11 @@ def run_decks(folder, decks, slots=1):
             log.close()
             del running[name]
             text = (folder / f"{name}.log").read_text()
-            problem = FAILURE.search(text)
+            problem = failure(text)
             if process.returncode or problem:
                 for other, _ in running.values():
                     other.kill()
-                reason = problem.group(0) if problem else f"exit status {process.returncode}"
+                reason = problem or f"exit status {process.returncode}"
                 raise SystemExit(f"model: ngspice failed on {name}.sp ({reason}), see {folder / (name + '.log')}")
             logs[name] = text
         time.sleep(0.2)

@@ -129,13 +129,15 @@ XMcp_ref mirror pcasc load_ref vdd sky130_fd_pr__pfet_01v8_lvt w=240 l=1.2 ad=69
 XMload_out load_out mirror vdd vdd sky130_fd_pr__pfet_01v8_lvt w=80 l=2 ad=23.2 as=23.2 pd=160.58 ps=160.58
 XMload_ref load_ref mirror vdd vdd sky130_fd_pr__pfet_01v8_lvt w=80 l=2 ad=23.2 as=23.2 pd=160.58 ps=160.58
 
-* compensation at the high-impedance node, 4.2 pF
-* five units, because the kit's MIM generator stops at 30 um a side
+* compensation at the high-impedance node, about 5 pF
+* six units, because the kit's MIM generator stops at 30 um a side. Five left 43 deg with the
+* detector on the extracted core at the slow NMOS, fast PMOS end with high capacitance.
 XCcomp1 high vss sky130_fd_pr__cap_mim_m3_1 w=19.93 l=19.93
 XCcomp2 high vss sky130_fd_pr__cap_mim_m3_1 w=19.93 l=19.93
 XCcomp3 high vss sky130_fd_pr__cap_mim_m3_1 w=19.93 l=19.93
 XCcomp4 high vss sky130_fd_pr__cap_mim_m3_1 w=19.93 l=19.93
 XCcomp5 high vss sky130_fd_pr__cap_mim_m3_1 w=19.93 l=19.93
+XCcomp6 high vss sky130_fd_pr__cap_mim_m3_1 w=19.93 l=19.93
 
 * native source follower, about 17 uA
 * small W/L, so that about 0.4 V of Vgs keeps the high node clear of the NMOS cascode

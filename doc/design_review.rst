@@ -277,11 +277,11 @@ written up on one page and reviewed against the specification and the plan alone
 anything was drawn. The proposal filtered the NMOS reference gate to vss, cascoded a 60 uA
 reference sink, drove the tail gate straight from a 10:1 replica, put a cascode and
 degeneration on the Krummenacher tail, and compensated the boost loops. The reviewer worked the
-cases by hand and with small ngspice decks on the kit's models. Only the cascoded reference
-sink and the boost compensation were built, together with two later changes inside the
-existing bias scheme. The boost loads and the follower sink are gated from the pbias diode, and
-the Krummenacher network's slow mirror has a longer degeneration. The rest is recorded in
-doc/notes/supply_rejection.md.
+cases by hand and with small ngspice decks on the kit's models. At first only the cascoded
+reference sink and the boost compensation were built. The supply rejection change (the next
+table) then built the replica that drives the tail, with the faults below mended, and the
+"Covered by" cells give the runs that cover each finding in the design as it now stands. The
+history is in doc/notes/supply_rejection.md.
 
 .. list-table::
    :header-rows: 1
@@ -297,8 +297,8 @@ doc/notes/supply_rejection.md.
        pbias, so the reference could stay at zero current: after a 10 us vdd ramp at ss_cold it
        was still off at 1 ms, with pbias at 1.603 V and only the bench's 20 uA flowing.
      - Serious
-     - ncasc's source (XMcnsrc) is gated from tcdiode, which the NMOS reference feeds directly,
-       so nothing on the reference's path waits for pbias.
+     - ncasc's source (XMcnsrc) is gated from pbx, the diode of the pcasc bias, which XMpbsink
+       feeds from nbias, so nothing on the reference's path waits for pbias.
      - The startup row (one hit 5 ms after a 10 us vdd ramp) at every corner on the extracted
        core in signoff run.
    * - V2
@@ -306,30 +306,33 @@ doc/notes/supply_rejection.md.
        source is held by the pair: 0.36 nA/V at csa_in at the slow, cold crossing, against a
        budget of 0.45 nA/V for every path together.
      - Serious
-     - Not fixed. A wider or regulated tail cascode was not tried in this round.
-     - The supply_rejection rows and the psrr_blocks bench (CSA path at each corner) in
-       signoff run; the row stays on signoff/pending.
+     - The tail is degenerated (ten 1p41 resistors of 6.7 um), which divides its
+       transconductance, and its cascode is 1920/2.
+     - The supply_rejection and supply_rejection_mismatch rows and the psrr_split bench (the
+       tail family at 100 kHz and 1 MHz at each corner) in signoff run, and the psrr bench at the
+       32 crossings of ``make crossings``.
    * - V3
      - The proposed nbias filter (about 1 MOhm on the fold sinks' 6.6 pF gates each) had its
        corner at 5.3 kHz, so it let about three times more of the bench's 1 pF ripple through
        to the tail than the pbias filter it replaced (0.15 against 0.048 nA/V at csa_in).
      - Serious
-     - Not built. The pbias filter stays, and the bench's ripple now reaches it only through
-       the cascoded sink.
-     - The supply_rejection rows in signoff run.
+     - The NMOS reference gate is filtered to vss by 8 x 250 um of res_high_po_0p35 and two
+       40/20 nfet_01v8 capacitors, and every sink takes nbias after it.
+     - The supply_rejection rows and the psrr_split bench (the reference and bench_csa families)
+       in signoff run.
    * - V4
      - A Krummenacher tail cascode biased from the replica stack leaves the tail out of
        saturation at ss_cold: with 0.42 V across the stack the tail fell to 78 to 94 nA.
      - Serious
-     - Not built. The Krummenacher tail is unchanged.
-     - ``make optable`` (doc/operating_points.rst) shows the tail's margin at ss_cold.
+     - Not built. The Krummenacher tail is a single 1/20 device, with no cascode.
+     - ``make optable`` (doc/operating_points.rst) shows the tail's margin at the five corners.
    * - V5
      - The start-up bench counts one hit at 5 ms and would pass a zero-current state that
        leakage happens to release before then.
      - Serious
      - With V1 fixed no bias on the reference path depends on pbias, which the netlist shows
-       (XMrefc's gate ncasc, XMcnsrc's gate tcdiode, XMtcsink's gate ibias). No second ramp
-       rate was added.
+       (XMrefc's gate ncasc, XMcnsrc's gate pbx, XMpbsink's and XMtcsink's gate nbias). No
+       second ramp rate was added.
      - The startup row in signoff run.
    * - V6
      - 1 MOhm of Krummenacher tail degeneration divides the tail's transconductance by 2.0 to
@@ -341,18 +344,20 @@ doc/notes/supply_rejection.md.
      - The replica and reference sink add 5.5 nV/rtHz at the common source against 2.2 today,
        so ENC at ff_hot would rise from 907 to about 909 e.
      - Moderate
-     - Not built. A schematic trial of the whole scheme gave 918 e against 901 e.
-     - The enc row at every corner in signoff run.
+     - Built. The tail's degeneration divides what the replica's noise adds.
+     - The enc row at every corner in signoff run and the noise bench at the 32 crossings.
    * - V8
      - Tail degeneration would take the tail's margin at ss_cold from 145 to about 48 mV unless
        tcasc moves.
      - Minor
-     - Not built.
-     - None.
+     - tcasc's diode (XMtcsrc) has its own source drop (XRtcs), so tcasc moves down with the
+       tail's degeneration.
+     - ``make optable`` (doc/operating_points.rst), every device under 50 mV of margin at any of
+       the five corners.
    * - V9
      - With 1 pF on each boost gate the boost loops cross at 14 MHz or less, not near 20 MHz.
      - Minor
-     - The capacitors are 10/10 nfet_01v8 (about 0.8 pF), and the crossing is stated as
+     - The capacitors are 20/20 nfet_01v8 (about 3.2 pF), and the crossing is stated as
        simulated.
      - The boost_out_phase_margin and boost_ref_phase_margin rows at every corner in signoff
        run, and the boost_capacitor_missing fault.
@@ -360,8 +365,108 @@ doc/notes/supply_rejection.md.
      - Found by the boost_break bench before the review: both regulated-cascode boost loops
        crossed at 53 to 121 MHz on the fold node's pole and kept 2.3 to 27 deg of margin.
      - Serious
-     - A 10/10 nfet_01v8 capacitor from each boost gate to vss (doc/notes/csa.md, "Boost loop
+     - A 20/20 nfet_01v8 capacitor from each boost gate to vss (doc/notes/csa.md, "Boost loop
        stability").
-     - The boost rows at every corner in signoff run and at the four crossings in
+     - The boost rows at every corner in signoff run and at the 32 crossings of
        ``make crossings`` (doc/crossings.rst), and the boost_capacitor_missing fault, which
        leaves the output side's capacitor out and must fail boost_out_phase_margin.
+
+Findings on the supply rejection change
+---------------------------------------
+
+The rejection row rested on a fitted ripple-trim capacitor, so the CSA's bias was changed to
+cut each supply path at its source: the tail driven by a degenerated low-impedance replica fed
+from an NMOS reference whose gate is filtered to vss, every NMOS sink on that filtered gate, a
+cascode bias for the mirror load that tracks the load, a cascoded diode for the boost loads,
+and no trim. One page on the change was reviewed against the specification and the plan alone,
+before anything was drawn, by a reviewer who worked the cases with small ngspice decks on the
+kit's models and stopped at five serious faults. The page proposed a 0.25 V vref_csa, a wider
+follower and a second output cascode, which were dropped (W1, W2). Rows from X1 on were found
+while the change was designed and drawn. doc/notes/supply_rejection.md gives every step with
+its figures.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 28 28
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - W1
+     - With vref_csa at 0.25 V the input pair leaves saturation at the fast NMOS, slow PMOS
+       process at 85 C.
+     - Serious
+     - vref_csa stays at 0.35 V.
+     - ``make optable`` (doc/operating_points.rst) at the five corners, and the gain, noise and
+       stability benches at the 32 crossings of ``make crossings``.
+   * - W2
+     - A 6/0.9 follower and a second output cascode leave no window for csa_out between 0.2 and
+       0.55 V at 1.62 V.
+     - Serious
+     - Both dropped. The mirror's share of the ripple was cut instead by halving the current of
+       each cascode branch (fold sinks 166/6).
+     - The channel and gain rows at every corner in signoff run and at the 1.62 V crossings.
+   * - W3
+     - The proposal as written gave 29 to 30 dB on the schematic, under the specification's
+       30 dB.
+     - Serious
+     - The boost-load bias sink cascoded, 1.9 MOhm on nbias, five wide Krummenacher fingers and a
+       tail cascode at L = 2: 32.6 to 34.5 dB on the schematic.
+     - The supply_rejection, supply_rejection_mismatch and supply_rejection_by_structure rows
+       and the psrr_split bench in signoff run, and the psrr bench at the 32 crossings.
+   * - W4
+     - A 1/20 Krummenacher tail was feared to lose headroom and output resistance against the
+       0.42/20 pair the page assumed.
+     - Serious
+     - The wide pair (five 2/8 fingers a side) lowers the common source, and the tail keeps
+       291 mV of margin at ss_cold on the schematic. 5/20 was tried and gave 30.8 to 36.5 dB
+       against the 1/20's figures, so 1/20 stays.
+     - ``make optable`` at the five corners, and the leakage rows in signoff run and at the
+       crossings.
+   * - W5
+     - The pcasc bias could leave the cascodes with little margin at the fast, hot end with high
+       resistance.
+     - Serious
+     - The drop resistor (XRpb, 46 um) and its sink were sized for the load's Vsg at the five
+       corners.
+     - ``make optable`` and the gain and stability benches at the 32 crossings.
+   * - W6
+     - The five-MIM compensation leaves 49.7 deg with the detector.
+     - Moderate
+     - Kept: 47.7 to 50.6 deg with 20 pF and 81.6 to 84.9 deg with none on the schematic.
+     - The csa_phase_margin rows in signoff run and the stability bench at the crossings.
+   * - W7
+     - The plan still names the old vref_csa and the "vref + 1.0 V" cascode bias.
+     - Minor
+     - The plan is not a project file. doc/notes/csa.md and the cell's comments give the new
+       bias.
+     - None.
+   * - X1
+     - The bias sinks' drains follow vdd, so each sink's output conductance turns ripple into
+       current on the boost loads' diode.
+     - Serious
+     - The boost-load bias sink is cascoded (XMbsinkc on ncasc).
+     - The boost family of the psrr_split bench in signoff run.
+   * - X2
+     - A cascode on the Krummenacher tail made its ripple worse: its gate follows vdd, and its
+       gate-drain capacitance put more on the common source than the cascode took off.
+     - Moderate
+     - Not built.
+     - The krummenacher family of the psrr_split bench in signoff run.
+   * - X3
+     - Degeneration on the mirror loads left XMcn_ref in triode at ss_cold.
+     - Moderate
+     - Not built.
+     - ``make optable``.
+   * - X4
+     - On the first drawing the extracted rejection fell to 28.5 to 30.5 dB: 24 fF from high to
+       mirror and 12 fF to load_ref beside it in the load row, and the tail's two degenerated
+       sources left unnamed by the extraction so that the family split put the tail's resistors
+       in the rest.
+     - Serious
+     - high on the cascodes' middle columns between two vss shields, vss shields between the
+       channel's high-impedance tracks, and the split places an unnamed net by the devices on
+       it (doc/notes/layout.md).
+     - The supply_rejection rows and the psrr_split bench on the extracted core in signoff run.

@@ -489,7 +489,7 @@ proc olecs_csa::build {} {
     set nbcap_w 20;    set nbcap_nf 4
     set nccap_w 25;    set nccap_nf 8
     set cap_l 20
-    set comp_size 19.93; set comp_count 5; set mim_strip 1.6
+    set comp_size 19.93; set comp_count 6; set mim_strip 1.6
 
     set pfet sky130_fd_pr__pfet_01v8_lvt
     set nlvt sky130_fd_pr__nfet_01v8_lvt

@@ -6,20 +6,21 @@ The core (olecs_core: the CSA, the Krummenacher network, Cf and the injection ci
 
 | Block | Cell | Size (um) | Placed at (um) |
 |---|---|---|---|
-| Charge amplifier | olecs_csa | 226.0 x 298.7 | (0, 0) |
-| Krummenacher network | olecs_krummenacher | 112.2 x 161.4 | (248.7, 116.7) |
-| Injection | olecs_inject | 13.0 x 18.1 | (230.0, 231.7) |
+| Charge amplifier | olecs_csa | 323.5 x 417.3 | (0, 0) |
+| Krummenacher network | olecs_krummenacher | 143.1 x 141.6 | (346.2, 226.5) |
+| Injection | olecs_inject | 13.0 x 18.1 | (327.5, 320.8) |
 | Cf, 10 x 10 um MIM | in the core cell | | between the CSA and the injection cell |
 
-The CSA is built in rows. From the bottom up there are the compensation and trim MIMs, the four bias filter resistors (each one snaked res_high_po_0p35 of 1000 um), the PMOS filter capacitors and bias devices, the loads and PMOS cascodes, the native follower row, the NMOS bias devices, the regulated cascodes with their boost devices, the fold sinks, the input pair and, at the top, the tail with its cascode. Nets between rows run on met3 in a channel on the west side. in and out leave on the east edge, next to the Krummenacher network, Cf and Cinj. The pbias filter MIMs fill the lower right of the cell.
+The CSA is built in rows. From the bottom up there are the five compensation MIMs, the bias resistors (the tcasc, ncasc and nbias filters as snaked res_high_po_0p35, the pcasc drop, and the tail's and the replica's degeneration as banks of parallel res_high_po_1p41 legs), the NMOS filter capacitors of nbias and ncasc, the PMOS filter capacitors of pcasc and tcasc, the boost loads with their diode and the follower's source, the tail replica with the cascode bias diodes, the PMOS cascodes and the loads, the native follower, the NMOS references and bias sinks, the regulated cascodes with their boost devices and gate capacitors, the fold sinks, the input pair, the tail cascode and, at the top, the tail in two halves. Nets between rows run on met3 in a channel on the west side, with vss shields between the high-impedance tracks. in and out leave on the east edge, next to the Krummenacher network, Cf and Cinj. The core grew from 1.09e5 to 2.03e5 um2 with the new bias, mostly in the tail (2880/2 in place of 1440/2) and its cascode.
 
 ## Matching and isolation
 
 - The input pair is one row of 25 um x 2-finger units in ABBA order (ten groups) with a dummy unit at each end, inside one guard ring on one n-well tied to the common source (net tail).
 - The fold sinks, the mirror loads, the PMOS cascodes, the regulated cascodes and their boost and bias devices are interdigitated pairs (ABBA), all in one orientation. Only the input pair has end dummies.
-- The eight Krummenacher fingers sit in one row in the order a2 b1 b2 a1 a3 b3 b4 a4, on one n-well tied to the pair's common source, with the tail beside them. The slow mirror (XMd, XMm and their degeneration snakes) sits between the two halves of Ck.
+- The ten Krummenacher fingers (2/8 each) sit in one row in the order a2 b1 b2 a1 a3 b3 b4 a4 a5 b5, on one n-well tied to the pair's common source, with the 1/20 tail beside them. The slow mirror (XMd, XMm and their degeneration snakes) sits between the two halves of Ck.
 - Cf and Cinj are side by side, and both top plates land on one met4 bar that carries in from the CSA to the Krummenacher network. strobe, vinj_hi and vinj_lo enter the injection cell from the north, a met4 vss shield and the NMOS vss rail lie between Cinj and the switches, and no switching line crosses in.
-- The filter resistors whose bodies the schematic puts on vdd (pbias, pcasc, tcasc) sit over n-wells tied to vdd. LVS does not compare resistor bodies, so this is kept by the script alone.
+- The resistors whose bodies the schematic puts on vdd (tcasc's filter, the pcasc drop, the tail's and the replica's degeneration) sit over n-wells tied to vdd, and the NMOS gate filters (nbias, ncasc) over the substrate. LVS does not compare resistor bodies, so this is kept by the script alone.
+- A resistor from vdd is drawn as parallel legs whose top contacts join its n-well ring, so that no bend adds to a short resistor's length. Magic extracts a snake about 4 um shorter than its legs and 0.12 um longer for each bend, so the 46 um pcasc drop is two legs of 25 um (45.97 um extracted).
 
 ## What the extraction found
 
@@ -70,3 +71,27 @@ The longer cascode row left less free area for the pbias filter banks, so the lo
 On the first extraction the gain through injection came out 5.4% above the gain through the diode at tt, against a 3% limit. Magic adds met4-to-met3 overlap and fringe capacitance over the area of each MIM on top of the MIM device itself. The generator covers the whole top plate with met4, so Cinj grew by 2.9 fF (5.4%) and Cf by 10.1 fF (4.9%). Physically the top plate lies between that met4 and the met3 bottom plate and is tied to the met4, so this capacitance is counted twice. Every MIM of the core is now drawn with a narrow top contact strip (the generator's ccov parameter), which leaves the capacitor as it was and shrinks the counted surplus to 0.63 fF on Cinj and 1.5 fF on Cf. The injection match is now 0.9 to 1.4% over the corners.
 
 The same extraction counts about 1 fF from each MIM's met4 strip to the substrate, even over the solid met3 plate. That is also shielded in the real structure, and it is part of pbias's capacitance to vss.
+
+## The supply rejection change
+
+The bias of the CSA was redrawn for the change in doc/notes/supply_rejection.md, "Supply rejection by structure": the pbias filter banks, the ripple trim and the pcasc diode are gone, and the replica, the NMOS gate filters, the cascode biases and the degenerated tail are new. The Krummenacher network keeps its floorplan with five wide fingers a side, a 1/20 tail and 8 x 323 um of degeneration (63 legs of 41.0 um). DRC is clean and LVS matches (signoff run of the commit that carries this note).
+
+The extracted netlist keeps the schematic's net names except for the tail's two degenerated sources, which are alike, so the extraction leaves them unnamed. The family split (benches/psrr_split.py) now places a net that no pattern names by the first device on it that a pattern places, and the tail's resistors go with the tail.
+
+Figures of the psrr bench on the extracted core at each step (psrr_db, signoff sim of the working tree at each step, no mismatch; the schematic's figures are 33.2, 34.4, 33.1, 33.0 and 32.6 dB):
+
+| Step | Change | tt | ss_hot | ss_cold | ff_hot | ff_cold |
+|---|---|---|---|---|---|---|
+| first drawing | the rows above, high's stripe between load_ref and mirror in the load row | 29.6 | 28.7 | 28.6 | 28.5 | 30.5 |
+| 1 | high's stripe at the edge of the cascodes' wider diffusion between two vss shields, the cascodes at the channel end of the load row | 30.4 | 29.3 | 29.0 | 29.2 | 31.1 |
+| 2 | the cascodes' drains (high, mirror) on the middle column of each unit, in the load row and in the regulated cascode row | 32.5 | 31.2 | 30.3 | 31.1 | 32.8 |
+| 3 | vss shields between the channel's high-impedance tracks; the boost outputs side by side between two vdd stripes | 32.7 | 31.2 | 30.4 | 31.3 | 32.9 |
+| 4 | the Krummenacher gate buses above the wider pair's ring, and the filter MIMs' met3 apron 0.4 um further from the pair | 32.9 | 31.6 | 30.6 | 31.5 | 33.0 |
+
+What each step traced, on copies of the extracted deck of the family split (not kept in the project):
+
+- First drawing: deleting high's couplings to vdd-following nets (17 fF to vdd, 24 fF to mirror, 18 fF to load_out, 12 fF to load_ref, 16 fF to pcasc) gave 32.3 dB at tt against 29.6 dB. A current into high is referred to in through the pair's transconductance, so every femtofarad from a net that follows vdd counts. Step 1 took high to mirror from 24 to 14 fF; the rest came from drain columns of the two sides standing beside each other at unit boundaries, which step 2 removed (3 fF left).
+- The tail's 52 fF of wiring to vdd and 165 fF to tcasc cost the tail family about 1 dB, but the tail lies 160 to 175 deg from the mirror, so deleting them lowered the channel's figure. They were left as drawn.
+- The Krummenacher's common source had 1.54 fF to vdd. Deleting it raised the network's family by 2.6 dB at tt and 0.9 dB at ss_cold. Step 4 took it to 1.21 fF; moving the apron off altogether gave 0.82 fF but uncovers the tail gate's drops, which the apron keeps off the substrate, so it stays.
+- The boost family is 4 to 6 dB worse than on the schematic. Neither the channel's shields nor the symmetric stripes of step 3 moved it, so its cause is not found.
+

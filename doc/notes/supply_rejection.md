@@ -100,3 +100,60 @@ The 16 mismatch samples at tt give 33.9 to 40.5 dB. The specification's 30 dB is
 The aim was 33 dB at the worst corner without paths that cancel, and that is not reached. ff_hot has 31.7 dB. The ripple trim is still the fitted 15 x 15 um MIM, not a computed value, and without it the rejection is 25 to 27 dB at every corner, so the trim cancels a path of about the same size as the limit. That path is the mirror load. Its output side sees the whole of vdd across a cascoded PMOS stack while csa_out holds the high node, and its reference side does not, so its share is partly resistive and cannot be balanced by a capacitor at every corner. The Krummenacher tail's output conductance is the next path (30.1 dB on its own at ss_cold), and pbias still has about 30 fF to quiet nets. Removing those couplings from the netlist raises ff_hot to 38.9 dB but lowers ss_hot to 28.6 dB, which shows how much the present figure relies on the paths cancelling. A design with margin needs the mirror load's output resistance raised (or the output stage referred to vdd), a Krummenacher tail whose output conductance does not reach csa_in, and a tail gate that follows vdd through a low impedance with a clean reference current (the scheme reviewed above, with its five faults mended).
 
 The rejection also falls with frequency. The psrr bench now prints the worst point from 10 kHz to 1 MHz beside the row, and it lies at or near 1 MHz at every corner, where the capacitive paths are ten times larger than at 100 kHz. The datasheet plots rejection against frequency at the five corners.
+
+## Supply rejection by structure
+
+The figures above rested on the fitted trim. This change took the trim out and cut the paths at their source, one family at a time, and judged each path by its own size. The psrr_split bench (benches/psrr_split.py) moves every vdd connection of the extracted core, of the blocks and of the bench's current sources onto one source per family, so that a bias chain and the devices that it biases ripple together, and prints each family's rejection at 100 kHz and 1 MHz with the channel's figure, the largest family, how much better the channel is than that family, and the error of the families' sum against the whole. The supply_rejection_by_structure row holds the channel to at most 3 dB better than its largest family at each corner. The base is the extracted core of commit 9edf657 with the trim removed: 25.2 to 26.8 dB at every corner (the table above).
+
+### What changed
+
+- Tail. A 1:10 replica (XMpdiode, 288/2 lvt, on one of the tail's ten 1p41 degeneration resistors) drives the tail's gates directly, fed from an NMOS reference whose gate is filtered to vss (8 x 250 um and two 40/20 nfet_01v8, about 1.9 MOhm). pbias then follows vdd through 1/gm, not through the ratio of its stray capacitance to a filter, and the degeneration divides the tail's transconductance and with it what pbias's error and the replica's noise add. The tail is 2880/2 in two halves, each on five resistors, under a 1920/2 cascode whose gate is filtered to vdd from a diode with its own source drop.
+- Mirror load. The small pcasc diode is replaced by a load replica with a poly drop (XMpbdiode 12.3/2 and 46 um of res_high_po_0p35), which tracks the load's Vsg over the corners. The fold sinks carry 166/6 each, which leaves about 35 uA in each cascode branch; the mirror's error current from vdd scales with the loads' output conductance, and with it with that current. The reference-side cascode is 240/1.2.
+- Bias inputs. Every NMOS sink takes nbias after the vss filter, so the bench's 1 pF on ibias_csa no longer reaches the fold sinks at 1 MHz. The boost loads and the follower's source take their gate from their own diode (bbias), whose sink is cascoded because its drain follows vdd.
+- Krummenacher network. The tail is 1/20, the pair five 2/8 fingers a side, and the slow mirror's degeneration 8 x 323 um (2.6 MOhm).
+- The trim is gone, and no element is sized against the channel's figure.
+
+### Attempts
+
+| Attempt | What | Figures (psrr_db at tt, ss_hot, ss_cold, ff_hot, ff_cold) | Run |
+|---|---|---|---|
+| 1 | the reviewed page as written (doc/design_review.rst, "Findings on the supply rejection change") | 29 to 30 dB on the schematic | the review's decks |
+| 2 | the review's faults mended (W1 to W5), on the schematic | 33.2, 34.4, 33.1, 33.0, 32.6 | signoff sim --schematic of commit c33ee4b |
+| 3 | drawn, first extraction | 29.6, 28.7, 28.6, 28.5, 30.5 | signoff sim of the working tree before commit c33ee4b |
+| 4 | the drawing mended in four steps (doc/notes/layout.md, "The supply rejection change") | 32.9, 31.6, 30.6, 31.5, 33.0 | signoff sim of commit c33ee4b |
+
+Tried on the schematic and not kept: a 0.25 V vref_csa (the input pair leaves saturation at fs_hot), a wider follower and a second output cascode (no csa_out window at 1.62 V), degeneration on the mirror loads (XMcn_ref in triode at ss_cold), a cascode on the Krummenacher tail (its gate follows vdd, and its gate-drain capacitance put more ripple on the common source than it took off), degeneration on the Krummenacher tail (nothing at ss_cold, where its output conductance rises as its Vds falls), a 5/20 Krummenacher tail (30.8 to 36.5 dB), and 3.9 MOhm of Krummenacher degeneration (the sink could not take 50 nA at fs_hot with high resistance, a 96% gain change).
+
+### Where it stands
+
+Families on the extracted core at 100 kHz, rejection in dB (signoff sim of commit c33ee4b, no mismatch; the sum of the families matches the channel at every corner):
+
+| Family | tt | ss_hot | ss_cold | ff_hot | ff_cold |
+|---|---|---|---|---|---|
+| tail | 37.3 | 34.0 | 33.2 | 36.8 | 38.7 |
+| reference | 54.3 | 54.6 | 55.7 | 53.6 | 55.0 |
+| mirror | 31.9 | 31.2 | 30.3 | 32.9 | 32.3 |
+| boost | 42.4 | 38.6 | 35.6 | 41.7 | 44.9 |
+| follower | 57.8 | 54.2 | 58.6 | 58.1 | 63.5 |
+| krummenacher | 38.8 | 38.7 | 35.8 | 39.4 | 38.7 |
+| shaper | 49.8 | 48.2 | 47.8 | 50.2 | 51.5 |
+| bench_csa | 47.1 | 47.3 | 50.9 | 44.5 | 48.4 |
+| bench_krum | 45.3 | 50.0 | 50.3 | 40.5 | 42.6 |
+| bench_sh | 59.3 | 57.7 | 61.4 | 58.2 | 62.1 |
+| channel | 32.9 | 31.6 | 30.6 | 31.5 | 33.0 |
+
+At 1 MHz:
+
+| Family | tt | ss_hot | ss_cold | ff_hot | ff_cold |
+|---|---|---|---|---|---|
+| tail | 33.1 | 34.9 | 35.7 | 28.6 | 30.2 |
+| mirror | 28.2 | 31.5 | 31.6 | 24.2 | 25.1 |
+| boost | 38.9 | 40.7 | 43.9 | 34.9 | 37.7 |
+| shaper | 42.5 | 42.6 | 42.3 | 41.1 | 42.1 |
+| bench_csa | 60.2 | 65.2 | 66.0 | 54.8 | 55.4 |
+| bench_sh | 31.8 | 31.9 | 35.2 | 29.2 | 32.5 |
+| channel | 34.3 | 33.1 | 35.0 | 30.4 | 32.6 |
+
+The mirror load is the largest family at every corner and at both frequencies. At 100 kHz the channel is at most 1.0 dB better than it (at tt), and at ff_hot 1.4 dB worse. The tail, which lies 169 to 180 deg from the mirror, is the next path at the slow corners, so part of it still cancels. At 1 MHz the cancelling is larger: the channel is 1.6 to 7.5 dB better than the mirror family (7.5 dB at ff_cold), because the tail and the shaper's bias source lie against it there. No row reads the 1 MHz figures; they are recorded here. The bench's 1 pF on ibias_csa, which set the channel at 1 MHz before (14.4 dB at ff_hot), is now 54.8 dB or more. The 16 mismatch samples at tt give 32.0 to 33.3 dB (signoff sim of commit c33ee4b), and the worst point from 10 kHz to 1 MHz is 28.7 to 30.9 dB there, near 320 kHz.
+
+The specification's 30 dB is met at the five corners and in every sample, but the aim of 33 dB at each corner is not: the extracted core gives 30.6 dB at ss_cold. On the schematic the same circuit gives 32.6 to 34.4 dB, and the mirror family there is 30.8 to 33.6 dB, so the mirror load itself leaves no more room. What the drawing still costs is in the Krummenacher's common source (about 1.2 fF to vdd), the boost family (4 to 6 dB worse than on the schematic, cause not found) and the tail's wiring to tcasc. The stretch row's 40 dB is tried at tt and missed, with 32.9 dB. The crossings are in doc/crossings.rst.
