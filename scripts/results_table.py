@@ -49,12 +49,16 @@ def instantiates_core(deck):
 
 # logic benches, which simulate no netlist of the core
 LOGIC = {"sequencer": "RTL in Icarus", "flow": "routed netlist"}
+# command benches that judge the real-number model beside the core; the other command benches that
+# list the core simulate its netlist in decks of their own
+MODEL = {"model"}
 
 
 def source(config, row, folder):
     """Which netlist of the core a row's figures come from: its bench's deck must place the
     channel or the core, and the run must have simulated the core extracted. The model's
-    command bench simulates the cells it lists, and a logic bench none of them."""
+    command bench simulates the cells it lists beside the model, another command bench that lists
+    the core simulates that netlist, and a logic bench none of them."""
     bench = row["figure"].split(".")[0]
     entries = [entry for data in tables(config) for entry in data.get("bench", []) if entry["name"] == bench]
     if len(entries) != 1:
@@ -67,7 +71,9 @@ def source(config, row, folder):
                 raise SystemExit(f"results_table: no source is known for the logic bench {bench}")
             return LOGIC[bench]
         if "olecs_core" in entry.get("cell", []):
-            return "model beside the extracted core" if extracted else "model beside the schematic"
+            if bench in MODEL:
+                return "model beside the extracted core" if extracted else "model beside the schematic"
+            return "extracted core" if extracted else "schematic"
         return "schematic"
     if not instantiates_core(entry["deck"]):
         return "schematic"

@@ -129,6 +129,11 @@ command = "python3 benches/model.py"
 cell = ["olecs_core", "olecs_shaper"]
 
 [[bench]]
+name = "psrr_split"
+command = "python3 benches/psrr_split.py"
+cell = ["olecs_core", "olecs_shaper"]
+
+[[bench]]
 name = "sequencer"
 command = "bash benches/sequencer.sh"
 no_corners = "logic"
@@ -150,5 +155,7 @@ def test_command_benches_name_the_model_or_the_logic(tmp_path):
     (tmp_path / "netlists").mkdir()
     (tmp_path / "netlists" / "olecs_core.spice").write_text("")
     assert results_table.source(config, model, tmp_path) == "model beside the extracted core"
+    split = {"name": "supply_rejection_by_structure", "figure": "psrr_split.cancellation_db_100k"}
+    assert results_table.source(config, split, tmp_path) == "extracted core"
     with pytest.raises(SystemExit, match="no source"):
         results_table.source(config, {"name": "x", "figure": "other_logic.failures"}, tmp_path)
