@@ -470,3 +470,26 @@ its figures.
        channel's high-impedance tracks, and the split places an unnamed net by the devices on
        it (doc/notes/layout.md).
      - The supply_rejection rows and the psrr_split bench on the extracted core in signoff run.
+   * - X5
+     - With five compensation MIMs the extracted CSA kept 45.6 deg with the detector at ss_cold
+       and 43.4 deg at the slow NMOS, fast PMOS crossings with high capacitance.
+     - Serious
+     - A sixth MIM: 51.3 deg at ss_cold and 49.2 deg at the worst of those crossings
+       (doc/notes/csa.md, "Compensation").
+     - The csa_phase_margin rows in signoff run and the stability bench at the 32 crossings.
+   * - X6
+     - At 1.62 V with high resistance, XMcp_ref is 20 mV inside triode at the fast PMOS, hot
+       crossing, the tail cascode keeps 51 mV and the Krummenacher's replica sink 1 mV at the slow
+       NMOS, fast PMOS, cold crossing.
+     - Moderate
+     - Not fixed: pcasc's drop tracks the load over process but not enough over temperature, and
+       a fixed shift cannot serve the hot and the cold ends (doc/notes/csa.md, "Headroom").
+     - ``make crossings`` (doc/crossings.rst) for what it costs; the misses stand in
+       signoff/pending.
+   * - X7
+     - At ss_cold the flattened decks of psrr_split and boost_break found their operating point
+       only after dynamic gmin stepping failed, and the runner stopped on that line.
+     - Moderate
+     - The runner accepts the exact sequence in which true gmin stepping then completes; the two
+       solutions agree to 3 uV (doc/notes/simulation.md).
+     - tests/test_ngspice_failure.py, and both benches at ss_cold in signoff run.

@@ -31,7 +31,7 @@ the blocks.
 ## Results
 
 <!-- results -->
-Figures from signoff run of commit 9edf657. The netlist column says where a row's figures come from: the extracted core, the schematic with estimated wire loads, the real-number model beside the extracted core, or the sequencer's RTL or routed netlist. The shaper and the comparator are schematic throughout.
+Figures from signoff run of commit 1b94179. The netlist column says where a row's figures come from: the extracted core, the schematic with estimated wire loads, the real-number model beside the extracted core, or the sequencer's RTL or routed netlist. The shaper and the comparator are schematic throughout.
 
 | Row | Limit | At tt | Worst | Where | Status | Netlist |
 |---|---|---|---|---|---|---|
@@ -39,18 +39,21 @@ Figures from signoff run of commit 9edf657. The netlist column says where a row'
 | One hit for 5 fC through the diode model with 5 nA leakage, every corner (hit_corners) | exactly 1 | 1 | 1 | tt | met | extracted core |
 | One hit for 5 fC, fixed-seed mismatch samples at typical (hit_mismatch) | exactly 1 | 1 | 1 | tt sample 1 | met | extracted core |
 | Hits counted by the sequencer for four strobes at 20 fC (testmode_hits) | exactly 4 | 4 | 4 | tt | met | extracted core |
-| Charge gain for 1 to 20 fC (extracted core) (charge_gain) | 15 to 25 mV/fC | 19.76 to 20.03 | 23.519 mV/fC | ff_hot | met | extracted core |
-| ENC with 20 pF and 5 nA at 1 us peaking (.noise estimate, extracted core) (enc) | at most 1000 e- | 793.2 | 896.78 e- | ff_hot | met | extracted core |
-| Gain change from 0 to 50 nA of detector leakage (leakage_gain_change) | at most 15 % | 1.993 | 2.4296 % | ss_cold | met | extracted core |
-| VDD to shaper output rejection at 100 kHz (supply_rejection) | at least 30 dB | 36.79 | 31.721 dB | ff_hot | met | extracted core |
-| Gain through injection against gain through the diode model (injection_match) | -3 to 3 % | 1.16 | 1.4527 % | ff_hot | met | extracted core |
-| Gain through injection against the diode model, fixed-seed mismatch samples at typical (injection_match_mismatch) | -3 to 3 % | 0.9901 to 1.429 | 1.429 % | tt sample 10 | met | extracted core |
-| Supply power, bench bias currents included (supply_power) | at most 2.2 mW | 1.761 | 1.7606 mW | tt | met | extracted core |
-| Model peak amplitude against the transistors for 5 fC (model_agreement) | -5 to 5 % | -1.067 | -1.6149 % | ff_cold | met | model beside the extracted core |
-| ENC at most 600 electrons at typical (enc_stretch) | at most 600 e- | 793.2 | 793.22 e- | tt | missed (stretch) | extracted core |
-| VDD to shaper output rejection at 100 kHz, stretch (supply_rejection_stretch) | at least 40 dB | 36.79 | 31.721 dB | ff_hot | missed (stretch) | extracted core |
-| CSA loop phase margin, detector attached and detached (csa_phase_margin) | at least 45 deg | 57.75 to 83.61 | 55.249 deg | ss_hot | met | extracted core |
+| Charge gain for 1 to 20 fC (extracted core) (charge_gain) | 15 to 25 mV/fC | 19.56 to 19.66 | 16.721 mV/fC | ss_cold | met | extracted core |
+| ENC with 20 pF and 5 nA at 1 us peaking (.noise estimate, extracted core) (enc) | at most 1000 e- | 768.7 | 856.67 e- | ff_hot | met | extracted core |
+| Gain change from 0 to 50 nA of detector leakage (leakage_gain_change) | at most 15 % | 0.3265 | 1.1974 % | ss_cold | met | extracted core |
+| VDD to shaper output rejection at 100 kHz (supply_rejection) | at least 30 dB | 32.89 | 30.606 dB | ss_cold | met | extracted core |
+| Gain through injection against gain through the diode model (injection_match) | -3 to 3 % | 1.297 | 1.4039 % | ss_cold | met | extracted core |
+| VDD to shaper output rejection at 100 kHz, fixed-seed mismatch samples at typical (supply_rejection_mismatch) | at least 30 dB | 32.07 to 33.35 | 32.067 dB | tt sample 15 | met | extracted core |
+| Gain through injection against the diode model, fixed-seed mismatch samples at typical (injection_match_mismatch) | -3 to 3 % | 1.074 to 1.56 | 1.5601 % | tt sample 1 | met | extracted core |
+| Supply power, bench bias currents included (supply_power) | at most 2.2 mW | 1.801 | 1.8015 mW | tt | met | extracted core |
+| Model peak amplitude against the transistors for 5 fC (model_agreement) | -5 to 5 % | -2.424 | -3.3612 % | ff_cold | met | model beside the extracted core |
+| ENC at most 600 electrons at typical (enc_stretch) | at most 600 e- | 768.7 | 768.7 e- | tt | missed (stretch) | extracted core |
+| VDD to shaper output rejection at 100 kHz, stretch (supply_rejection_stretch) | at least 40 dB | 32.89 | 30.606 dB | ss_cold | missed (stretch) | extracted core |
+| CSA loop phase margin, detector attached and detached (csa_phase_margin) | at least 45 deg | 53.72 to 83.71 | 51.334 deg | ss_cold | met | extracted core |
 | Shaper op-amp loop phase margin (shaper_phase_margin) | at least 45 deg | 66.12 | 62.086 deg | ff_hot | met | extracted core |
+| Phase margin of the output-side cascode boost loop, detector attached (boost_out_phase_margin) | at least 45 deg | 73.69 | 73.689 deg | tt | met | schematic |
+| Phase margin of the reference-side cascode boost loop, detector attached (boost_ref_phase_margin) | at least 45 deg | 73.17 | 73.168 deg | tt | met | schematic |
 | One hit for 5 fC after VDD ramps up from zero (startup_hit) | exactly 1 | 1 | 1 | tt | met | extracted core |
 | Self-checking sequencer bench failures (sequencer_bench) | exactly 0 | 0 | 0 | tt | met | RTL in Icarus |
 | Outputs unknown after reset (sequencer_reset) | exactly 0 | 0 | 0 | tt | met | RTL in Icarus |
@@ -59,20 +62,27 @@ Figures from signoff run of commit 9edf657. The netlist column says where a row'
 | Worst hold slack at slow and fast corners (sequencer_hold_slack) | at least 0 ns | 0.142 | 0.142 ns | tt | met | routed netlist |
 | One hit for 20 fC through the diode model with no leakage (hit_20fc_no_leakage) | exactly 1 | 1 | 1 | tt | met | extracted core |
 | One hit for 20 fC through the diode model with 50 nA of leakage (hit_20fc_full_leakage) | exactly 1 | 1 | 1 | tt | met | extracted core |
-| VDD to shaper output rejection at 100 kHz, fixed-seed mismatch samples at typical (supply_rejection_mismatch) | at least 30 dB | 33.92 to 40.45 | 33.92 dB | tt sample 10 | met | extracted core |
+| Hits that no pulse explains, under 100 mV of random supply steps (supply_noise_false_hits) | exactly 0 | 0 | 0 | tt | met | extracted core |
+| Four 5 fC pulses each counted as one hit, under 100 mV of random supply steps (supply_noise_pulses_counted) | exactly 4 | 4 | 4 | tt | met | extracted core |
 | Comparator hysteresis, at least four times the noise at shout (comparator_hysteresis) | at least 14.8 mV | 18.97 | 16.876 mV | ff_cold | met | schematic |
 | Comparator delay at 10 mV of overdrive (comparator_delay) | at most 200 ns | 134.6 | 145.3 ns | ss_hot | met | schematic |
-| CSA loop phase margin by a break inside the schematic core, detector attached and detached (csa_phase_margin_break) | at least 45 deg | 58.15 to 80.74 | 55.569 deg | ss_cold | met | schematic |
-| Phase margin of the output-side cascode boost loop, detector attached (boost_out_phase_margin) | at least 45 deg | 81.47 | 81.473 deg | tt | met | schematic |
-| Phase margin of the reference-side cascode boost loop, detector attached (boost_ref_phase_margin) | at least 45 deg | 79.06 | 79.064 deg | tt | met | schematic |
-| Core gain change at csa_out from 0 to 50 nA of detector leakage (core_leakage_gain_change) | at most 15 % | 0.2061 | 1.0737 % | ss_hot | met | extracted core |
+| CSA loop phase margin by a break inside the schematic core, detector attached and detached (csa_phase_margin_break) | at least 45 deg | 57.05 to 78.4 | 54.723 deg | ss_cold | met | schematic |
+| VDD to shaper output rejection at 100 kHz against its largest bias family (supply_rejection_by_structure) | at most 3 dB | 1.089 | 1.0893 dB | tt | met | extracted core |
+| Core gain change at csa_out from 0 to 50 nA of detector leakage (core_leakage_gain_change) | at most 15 % | 1.091 | 1.304 % | ss_cold | met | extracted core |
 <!-- /results -->
 
-Every part of the specification is built and every binding row is met, the supply rejection
-at 100 kHz with least room (31.7 dB at ff_hot, 33.9 dB in the worst mismatch sample). That figure
-still relies on a ripple trim capacitor fitted at the corners, and without it the rejection is
-25 to 27 dB. The rejection also falls with frequency, to 12 to 21 dB at or near 1 MHz, which the
-psrr bench prints beside the row (doc/notes/supply_rejection.md). Neither stretch row is met.
+Every part of the specification is built and every binding row is met at the five corners and
+in every mismatch sample, the supply rejection at 100 kHz with least room (30.6 dB at ss_cold,
+32.1 dB in the worst sample). It no longer rests on a fitted element: the tail is driven by a
+degenerated replica on a reference filtered to vss, and the psrr_split bench shows the channel at
+most 1.1 dB better than its largest supply path, the mirror load (doc/notes/supply_rejection.md).
+The aim of 33 dB at every corner is not reached. At the 32 crossings of the specification's
+ranges the rejection misses 30 dB at five, all at 1.62 V with high resistance (28.3 dB at worst),
+and the comparator's hysteresis misses 14.8 mV at the four fs_hot crossings (11.3 mV); both stand
+in signoff/pending, and every other binding row holds at every crossing (doc/crossings.rst). At 1 MHz the rejection is
+31.7 to 35.9 dB, with paths partly cancelling there, and the worst point from 10 kHz to 1 MHz is
+26.8 dB. Under 100 mV of random supply steps the channel counts every 5 fC pulse and gives no false
+hit at every corner (supply_noise). Neither stretch row is met.
 
 signoff words every row of this configuration "on the schematic", because the shaper and the
 comparator are schematic. The netlist column above says which rows simulate the extracted core,

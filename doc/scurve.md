@@ -2,12 +2,12 @@
 
 # S-curve and the tester's gain
 
-Figures from signoff sim of commit e52e72a. The 50% points are found by bisection of the injection step on the transistor channel with the extracted core, which is noiseless, at vth = vref_sh + 50 mV and + 80 mV. The tester's gain is the change in vth over the change in Cinj x step between them. The width is that of the real-number model's s-curve, fitted to the block benches at the same corner, as the charge from its 16% to its 84% point over two.
+Figures from signoff sim of commit 49e854e. The 50% points are found by bisection of the injection step on the transistor channel with the extracted core, which is noiseless, at vth = vref_sh + 50 mV and + 80 mV. The tester's gain is the change in vth over the change in Cinj x step between them. The width is that of the real-number model's s-curve, fitted to the block benches at the same corner, as the charge from its 16% to its 84% point over two.
 
 | Corner | Cinj (fF) | Step at 50 mV (mV) | Step at 80 mV (mV) | Threshold (fC) | Tester's gain (mV/fC) | Model width (e rms) | Model 50% point (fC) |
 |---|---|---|---|---|---|---|---|
-| tt | 53.05 | 56.69 | 85.20 | 3.007 | 19.83 | 793 | 2.957 |
-| ss_hot | 61.35 | 56.49 | 84.72 | 3.466 | 17.33 | 862 | 3.422 |
-| ss_cold | 61.35 | 56.88 | 86.18 | 3.490 | 16.69 | 752 | 3.451 |
-| ff_hot | 45.48 | 56.10 | 84.62 | 2.552 | 23.13 | 908 | 2.474 |
-| ff_cold | 45.48 | 57.57 | 86.86 | 2.619 | 22.51 | 691 | 2.573 |
+| tt | 53.05 | 57.67 | 86.57 | 3.059 | 19.57 | 792 | 3.024 |
+| ss_hot | 61.35 | 56.98 | 85.30 | 3.496 | 17.27 | 834 | 3.433 |
+| ss_cold | 61.35 | 56.69 | 85.79 | 3.478 | 16.80 | 713 | 3.439 |
+| ff_hot | 45.48 | 58.06 | 87.45 | 2.641 | 22.44 | 875 | 2.585 |
+| ff_cold | 45.48 | 58.45 | 88.23 | 2.658 | 22.14 | 752 | 2.648 |

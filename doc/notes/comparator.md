@@ -48,3 +48,7 @@ The supply current is 16.8 uA with the bench current, slightly above the 15 uA a
 The hysteresis is 16 to 19 mV rather than 15 mV, kept on purpose so that the lowest mismatch sample at ss_cold should stay above 14.8 mV (four times 3.7 mV). Mismatch was run at tt only.
 
 At ff_hot the input device that carries the larger share of the tail at rest (XMinp, with in at the baseline below vth) keeps 47 mV between its Vds and its Vdsat, 3 mV under the 50 mV that the operating-point table asks of an analog device (signoff sim of the schematic at the five corners, `make optable`). It is saturated, and its drain is the gate of the hysteresis load's diode, whose Vgs is lowest at ff_hot. We left it as it is. The hysteresis and delay rows are met at ff_hot, and a lower diode Vgs would need a wider or shorter load, which moves the hysteresis that the load ratio and its inversion level set.
+
+## The fast NMOS, slow PMOS crossings
+
+`make crossings` first ran the skewed processes with the supply rejection change (make crossings of commit 1b94179, doc/crossings.rst). At the four fs_hot crossings (fast NMOS, slow PMOS, 85 C) the hysteresis is 11.3 to 11.7 mV against the 14.8 mV that the specification's row asks, while the 28 other crossings give 15.2 to 20.3 mV. The optable bench at fs_hot with 1.62 V and high resistance (signoff sim of commit 1b94179, schematic) puts XMinp 49 mV inside triode, the same device as the ff_hot margin above: with the NMOS fast the load's diode holds XMinp's drain low, and the slow PMOS pair needs more Vsg. We take that to be the cause, since the trip is set by the pair's current ratio only while the pair is saturated, but it was not traced further. The comparator was not changed in this round, and the miss stands in signoff/pending. A load that holds XMinp's drain higher at the fast NMOS end (a longer diode, or a level shift in the load) is where to start.

@@ -140,3 +140,21 @@ We also tried 240/2 cascodes with a 0.42/1.1 diode. They gave the loads about th
 ## Supply current
 
 The channel draws 1.77 mW at tt (1.80 mW before the second pass, 1.75 mW before the cascode boost) and at most 1.95 mW at ff_hot. The tail runs at 589 uA and the fold sinks at 359 uA.
+
+## After the supply rejection change
+
+The bias of the CSA is now the one in doc/notes/supply_rejection.md, "Supply rejection by structure": the tail from a degenerated 1:10 replica, every NMOS sink on an nbias filtered to vss, a pcasc that a load replica and a poly drop set, the boost loads on a cascoded diode of their own, and no ripple trim. The filters, the trim and the pcasc diode described above are gone.
+
+### Compensation
+
+With five compensation MIMs (about 4.2 pF) the CSA kept 47.7 to 50.6 deg with the detector on the schematic, but the first drawing gave 45.6 deg at ss_cold (signoff run of commit 4cb2d11) and 43.4 to 44.7 deg at the four crossings of the slow NMOS, fast PMOS process with high capacitance (make crossings of the same commit). A sixth MIM (about 5 pF) gives 49.2 deg at the worst of those crossings on the extracted core (signoff sim of the working tree of commit 1b94179) and 51.3 deg at ss_cold (signoff run of commit 1b94179), where the crossover with the detector is 1.1 MHz. ENC at ff_hot is 857 e and the charge gain 16.7 to 23 mV/fC in the same run; the rejection moved by under 0.1 dB.
+
+### Headroom
+
+At the five corners every analog device of the core keeps at least 50 mV of saturation margin (doc/operating_points.rst). At the crossings with 1.62 V and high resistance it does not (the optable bench at six such crossings on the schematic, signoff sim of commit 1b94179):
+
+- XMcp_ref, the reference side's PMOS cascode, is 20 mV inside triode at fs_hot (fast PMOS, 85 C) and keeps 19 mV at ff_hot. There the load's Vsg is 0.42 V and the cascode's Vgs 0.35 V, and pcasc's drop (46 um of poly at high resistance) leaves the load 96 mV of margin that the cascode lacks. At the cold crossings the cascode keeps 530 mV and the load 86 to 107 mV, so a fixed shift of pcasc cannot serve both; the drop tracks the load's Vsg over process but not enough over temperature.
+- The tail cascode keeps 51 mV at sf_cold (slow NMOS, fast PMOS, -40 C), with the tail at 109 mV.
+- In the Krummenacher network the replica sink XMsink keeps 1 mV at sf_cold and the stack diode XMstack 10 mV at fs_hot, because the 1/20 replica diode alone takes 0.96 V of the 1.62 V at sf_cold.
+
+The crossings in doc/crossings.rst show what these cost.

@@ -126,34 +126,48 @@ Tried on the schematic and not kept: a 0.25 V vref_csa (the input pair leaves sa
 
 ### Where it stands
 
-Families on the extracted core at 100 kHz, rejection in dB (signoff sim of commit c33ee4b, no mismatch; the sum of the families matches the channel at every corner):
+The design as it stands adds a sixth compensation MIM to attempt 4 (doc/notes/csa.md, "Compensation after the supply rejection change"), which moved no rejection figure by more than 0.1 dB. Families on the extracted core at 100 kHz, rejection in dB (signoff run of commit 1b94179, no mismatch; the families' sum matches the split's whole at every corner):
 
 | Family | tt | ss_hot | ss_cold | ff_hot | ff_cold |
 |---|---|---|---|---|---|
-| tail | 37.3 | 34.0 | 33.2 | 36.8 | 38.7 |
-| reference | 54.3 | 54.6 | 55.7 | 53.6 | 55.0 |
-| mirror | 31.9 | 31.2 | 30.3 | 32.9 | 32.3 |
-| boost | 42.4 | 38.6 | 35.6 | 41.7 | 44.9 |
-| follower | 57.8 | 54.2 | 58.6 | 58.1 | 63.5 |
-| krummenacher | 38.8 | 38.7 | 35.8 | 39.4 | 38.7 |
+| tail | 37.2 | 34.0 | 33.1 | 36.7 | 38.6 |
+| reference | 54.2 | 54.5 | 55.7 | 53.5 | 54.9 |
+| mirror | 31.8 | 31.1 | 30.2 | 32.9 | 32.2 |
+| boost | 42.2 | 38.5 | 35.5 | 41.6 | 44.8 |
+| follower | 56.3 | 52.6 | 57.0 | 56.6 | 61.9 |
+| krummenacher | 38.7 | 38.6 | 35.7 | 39.3 | 38.7 |
 | shaper | 49.8 | 48.2 | 47.8 | 50.2 | 51.5 |
-| bench_csa | 47.1 | 47.3 | 50.9 | 44.5 | 48.4 |
-| bench_krum | 45.3 | 50.0 | 50.3 | 40.5 | 42.6 |
+| bench_csa | 47.1 | 47.2 | 50.9 | 44.4 | 48.3 |
+| bench_krum | 45.3 | 49.9 | 49.2 | 40.4 | 42.5 |
 | bench_sh | 59.3 | 57.7 | 61.4 | 58.2 | 62.1 |
-| channel | 32.9 | 31.6 | 30.6 | 31.5 | 33.0 |
+| channel | 32.9 | 31.6 | 30.3 | 31.5 | 33.0 |
 
 At 1 MHz:
 
 | Family | tt | ss_hot | ss_cold | ff_hot | ff_cold |
 |---|---|---|---|---|---|
-| tail | 33.1 | 34.9 | 35.7 | 28.6 | 30.2 |
-| mirror | 28.2 | 31.5 | 31.6 | 24.2 | 25.1 |
-| boost | 38.9 | 40.7 | 43.9 | 34.9 | 37.7 |
-| shaper | 42.5 | 42.6 | 42.3 | 41.1 | 42.1 |
-| bench_csa | 60.2 | 65.2 | 66.0 | 54.8 | 55.4 |
+| tail | 33.9 | 35.8 | 36.3 | 29.6 | 30.8 |
+| mirror | 29.1 | 32.4 | 32.2 | 25.1 | 25.7 |
+| boost | 38.3 | 40.1 | 43.1 | 34.6 | 37.1 |
+| shaper | 42.5 | 42.6 | 42.3 | 41.1 | 42.0 |
+| bench_csa | 61.0 | 66.1 | 66.6 | 55.7 | 56.1 |
 | bench_sh | 31.8 | 31.9 | 35.2 | 29.2 | 32.5 |
-| channel | 34.3 | 33.1 | 35.0 | 30.4 | 32.6 |
+| channel | 35.1 | 33.2 | 35.9 | 31.7 | 34.5 |
 
-The mirror load is the largest family at every corner and at both frequencies. At 100 kHz the channel is at most 1.0 dB better than it (at tt), and at ff_hot 1.4 dB worse. The tail, which lies 169 to 180 deg from the mirror, is the next path at the slow corners, so part of it still cancels. At 1 MHz the cancelling is larger: the channel is 1.6 to 7.5 dB better than the mirror family (7.5 dB at ff_cold), because the tail and the shaper's bias source lie against it there. No row reads the 1 MHz figures; they are recorded here. The bench's 1 pF on ibias_csa, which set the channel at 1 MHz before (14.4 dB at ff_hot), is now 54.8 dB or more. The 16 mismatch samples at tt give 32.0 to 33.3 dB (signoff sim of commit c33ee4b), and the worst point from 10 kHz to 1 MHz is 28.7 to 30.9 dB there, near 320 kHz.
+The psrr bench in the same run gives 32.9, 31.6, 30.6, 31.5 and 33.0 dB at tt, ss_hot, ss_cold, ff_hot and ff_cold. At ss_cold the split's whole comes to 30.3 dB, 0.3 dB under the psrr bench. The psrr bench finds its operating point there by dynamic gmin stepping, while the split's flattened deck needs ngspice's fallback, true gmin stepping (doc/notes/simulation.md), and the two solve a little differently.
 
-The specification's 30 dB is met at the five corners and in every sample, but the aim of 33 dB at each corner is not: the extracted core gives 30.6 dB at ss_cold. On the schematic the same circuit gives 32.6 to 34.4 dB, and the mirror family there is 30.8 to 33.6 dB, so the mirror load itself leaves no more room. What the drawing still costs is in the Krummenacher's common source (about 1.2 fF to vdd), the boost family (4 to 6 dB worse than on the schematic, cause not found) and the tail's wiring to tcasc. The stretch row's 40 dB is tried at tt and missed, with 32.9 dB. The crossings are in doc/crossings.rst.
+The mirror load is the largest family at every corner at 100 kHz, and at 1 MHz at every corner but ss_hot, where the shaper's bias source is 0.5 dB larger. At 100 kHz the channel is at most 1.1 dB better than the mirror (at tt, the supply_rejection_by_structure row), and at ff_hot 1.4 dB worse. The tail, which lies 169 to 180 deg from the mirror, is the next path at the slow corners, so part of it still cancels. At 1 MHz the cancelling is larger: the channel is 1.3 to 8.8 dB better than its largest family (8.8 dB at ff_cold), because the tail and the shaper's bias source lie against the mirror there. No row reads the 1 MHz figures; they are recorded here. The bench's 1 pF on ibias_csa, which set the channel at 1 MHz before (14.4 dB at ff_hot), is now 55.7 dB or more. The 16 mismatch samples at tt give 32.1 to 33.4 dB, and the worst point from 10 kHz to 1 MHz is 26.8 to 30.3 dB over the corners (26.8 dB at ff_hot, near 376 kHz), above the 20 dB aimed at.
+
+The specification's 30 dB is met at the five corners and in every sample, but the aim of 33 dB at each corner is not: the extracted core gives 30.6 dB at ss_cold. On the schematic the same circuit gives 32.6 to 34.4 dB, and the mirror family there is 30.8 to 33.6 dB, so the mirror load itself leaves little more room. What the drawing still costs is in the Krummenacher's common source (about 1.2 fF to vdd), the boost family (4 to 6 dB worse than on the schematic, cause not found) and the tail's wiring to tcasc. The stretch row's 40 dB is tried at tt and missed, with 32.9 dB.
+
+### The crossings
+
+`make crossings` ran the psrr bench on the extracted core at the 32 crossings of process (ss, ff, sf, fs), supply (1.62 and 1.98 V), temperature (-40 and 85 C) and passives (both low, both high) (make crossings of commit 1b94179, doc/crossings.rst). The rejection is 28.3 to 34.7 dB, and it misses 30 dB at five crossings, all at 1.62 V with high resistance and capacitance: 28.3 dB at sf_cold, 29.3 dB at fs_hot, 29.5 dB at fs_cold, 29.7 dB at sf_hot and 30.0 dB (29.97) at ff_hot. The split at three of them (signoff sim of the working tree of commit 1b94179) shows why:
+
+| Crossing | channel | tail | mirror | boost | krummenacher |
+|---|---|---|---|---|---|
+| sf_cold, 1.62 V, high | 28.3 | 28.9 | 32.5 | 40.2 | 34.6 |
+| sf_cold, 1.98 V, high | 33.0 | 39.1 | 34.8 | 44.0 | 37.9 |
+| fs_hot, 1.62 V, high | 29.3 | 35.7 | 29.4 | 31.5 | 39.8 |
+
+At sf_cold the tail family is 10 dB worse at 1.62 V than at 1.98 V, because the tail cascode keeps only 51 mV of margin there; at fs_hot the mirror and the boost loads lead, with the reference cascode XMcp_ref 20 mV inside triode (doc/notes/csa.md, "Headroom"). Both come from bias voltages that track the devices over process but not over temperature and supply together. Mending them needs another change of the bias (a tail cascode and a pcasc that follow the tail's and the load's own Vds at 1.62 V), with its own review; it was not tried in this round, and the five misses stand in signoff/pending with these figures.
