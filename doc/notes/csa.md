@@ -147,7 +147,7 @@ The bias of the CSA is now the one in doc/notes/supply_rejection.md, "Supply rej
 
 ### Compensation
 
-With five compensation MIMs (about 4.2 pF) the CSA kept 47.7 to 50.6 deg with the detector on the schematic, but the first drawing gave 45.6 deg at ss_cold (signoff run of commit 4cb2d11) and 43.4 to 44.7 deg at the four crossings of the slow NMOS, fast PMOS process with high capacitance (make crossings of the same commit). A sixth MIM (about 5 pF) gives 49.2 deg at the worst of those crossings on the extracted core (signoff sim of the working tree of commit 1b94179) and 51.3 deg at ss_cold (signoff run of commit 1b94179), where the crossover with the detector is 1.1 MHz. ENC at ff_hot is 857 e and the charge gain 16.7 to 23 mV/fC in the same run; the rejection moved by under 0.1 dB.
+With five compensation MIMs (about 4.2 pF) the CSA kept 47.7 to 50.6 deg with the detector on the schematic, but the first drawing gave 45.6 deg at ss_cold (signoff run of commit 4cb2d11) and 43.4 to 44.7 deg at the four crossings of the slow NMOS, fast PMOS process with high capacitance (make crossings of the same commit). A sixth MIM (about 5 pF) gives 49.2 deg at the worst of all 32 crossings on the extracted core (make crossings of commit 1b94179) and 51.3 deg at ss_cold (signoff run of commit 1b94179), where the crossover with the detector is 1.1 MHz. ENC at ff_hot is 857 e and the charge gain 16.7 to 22.7 mV/fC in the same run; the rejection moved by under 0.1 dB.
 
 ### Headroom
 

@@ -11,7 +11,7 @@ The core (olecs_core: the CSA, the Krummenacher network, Cf and the injection ci
 | Injection | olecs_inject | 13.0 x 18.1 | (327.5, 320.8) |
 | Cf, 10 x 10 um MIM | in the core cell | | between the CSA and the injection cell |
 
-The CSA is built in rows. From the bottom up there are the five compensation MIMs, the bias resistors (the tcasc, ncasc and nbias filters as snaked res_high_po_0p35, the pcasc drop, and the tail's and the replica's degeneration as banks of parallel res_high_po_1p41 legs), the NMOS filter capacitors of nbias and ncasc, the PMOS filter capacitors of pcasc and tcasc, the boost loads with their diode and the follower's source, the tail replica with the cascode bias diodes, the PMOS cascodes and the loads, the native follower, the NMOS references and bias sinks, the regulated cascodes with their boost devices and gate capacitors, the fold sinks, the input pair, the tail cascode and, at the top, the tail in two halves. Nets between rows run on met3 in a channel on the west side, with vss shields between the high-impedance tracks. in and out leave on the east edge, next to the Krummenacher network, Cf and Cinj. The core grew from 1.09e5 to 2.03e5 um2 with the new bias, mostly in the tail (2880/2 in place of 1440/2) and its cascode.
+The CSA is built in rows. From the bottom up there are the six compensation MIMs, the bias resistors (the tcasc, ncasc and nbias filters as snaked res_high_po_0p35, the pcasc drop, and the tail's and the replica's degeneration as banks of parallel res_high_po_1p41 legs), the NMOS filter capacitors of nbias and ncasc, the PMOS filter capacitors of pcasc and tcasc, the boost loads with their diode and the follower's source, the tail replica with the cascode bias diodes, the PMOS cascodes and the loads, the native follower, the NMOS references and bias sinks, the regulated cascodes with their boost devices and gate capacitors, the fold sinks, the input pair, the tail cascode and, at the top, the tail in two halves. Nets between rows run on met3 in a channel on the west side, with vss shields between the high-impedance tracks. in and out leave on the east edge, next to the Krummenacher network, Cf and Cinj. The core grew from 1.09e5 to 2.03e5 um2 with the new bias, mostly in the tail (2880/2 in place of 1440/2) and its cascode.
 
 ## Matching and isolation
 
@@ -74,7 +74,7 @@ The same extraction counts about 1 fF from each MIM's met4 strip to the substrat
 
 ## The supply rejection change
 
-The bias of the CSA was redrawn for the change in doc/notes/supply_rejection.md, "Supply rejection by structure": the pbias filter banks, the ripple trim and the pcasc diode are gone, and the replica, the NMOS gate filters, the cascode biases and the degenerated tail are new. The Krummenacher network keeps its floorplan with five wide fingers a side, a 1/20 tail and 8 x 323 um of degeneration (63 legs of 41.0 um). DRC is clean and LVS matches (signoff run of the commit that carries this note).
+The bias of the CSA was redrawn for the change in doc/notes/supply_rejection.md, "Supply rejection by structure": the pbias filter banks, the ripple trim and the pcasc diode are gone, and the replica, the NMOS gate filters, the cascode biases and the degenerated tail are new. The Krummenacher network keeps its floorplan with five wide fingers a side, a 1/20 tail and 8 x 323 um of degeneration (63 legs of 41.0 um). A sixth compensation MIM (doc/notes/csa.md, "Compensation") lengthens the MIM row and leaves the cell's size as it was. DRC is clean and LVS matches (signoff run of commit 1b94179).
 
 The extracted netlist keeps the schematic's net names except for the tail's two degenerated sources, which are alike, so the extraction leaves them unnamed. The family split (benches/psrr_split.py) now places a net that no pattern names by the first device on it that a pattern places, and the tail's resistors go with the tail.
 
