@@ -303,7 +303,6 @@ proc olecs_csa::resrow {x0 y0 chains levels} {
     set x $x0
     set ytop $ybase
     set reach [dict create]
-    set rings {}
     foreach c $chains {
         lassign $c a b well type length legs
         set w [expr {$type eq "1p41" ? 1.41 : 0.35}]
@@ -357,7 +356,6 @@ proc olecs_csa::resrow {x0 y0 chains levels} {
         # guard ring, over an n-well for a body on vdd
         # The bottom side carries no met1, because the terminal straps cross it.
         ring [expr {$well eq "vdd" ? "p" : "n"}] $rx1 $ry1 $rx2 $ry2 0
-        lappend rings [list $well $rx1 $ry1 $rx2 $ry2]
         set ry [expr {$ry1 + 0.12}]
         rect mcon [expr {$rx - 0.3}] $ry [expr {$rx + 0.3}] [expr {$ry + 0.17}]
         rect m1 [expr {$rx - 0.4}] [expr {$ry - 0.03}] [expr {$rx2 - 0.03}] [expr {$ry + 0.2}]
@@ -371,7 +369,7 @@ proc olecs_csa::resrow {x0 y0 chains levels} {
         line $net [expr {$yl - 0.2}] [expr {$yl + 0.2}] [expr {[tcl::mathfunc::min {*}$xs] - 0.3}] \
             [expr {[tcl::mathfunc::max {*}$xs] + 0.3}]
     }
-    return [list $x [expr {$ytop + 0.25}] $rings]
+    return [list $x [expr {$ytop + 0.25}]]
 }
 
 # contact coverage for a top-plate strip of the given width on the west side
