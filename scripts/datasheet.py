@@ -260,7 +260,7 @@ CONDITIONS_TABLE = """| Condition | Range |
 | Detector | 20 pF silicon PIN diode, leakage up to 50 nA |
 | Peaking time | 1 us |
 | Charge | 1 to 20 fC for the specified gain |
-| Bias currents and references | from the MCU side, as in the pin table |"""
+| Bias currents and references | from the MCU side, as in the pin table, with references and vth referred to vss and decoupled at the pin (2 kOhm and 10 nF to vss) |"""
 
 
 def source_of(netlist_text):

@@ -124,10 +124,10 @@ committed with their generator and are never edited by hand.
 |---|---|---|---|
 | vdd, vss | supply | 1.62 to 1.98 V | the MCU's core supply, with its digital ripple |
 | in | analog input | 0.35 V | detector anode; the cathode sits on a filtered 5 V (vdet) through 1 MOhm and 100 nF |
-| vref_csa | bench voltage | 0.35 V | reference side of the CSA input pair, sets the level of in |
-| vref_krum | bench voltage | 0.45 V | Krummenacher reference, sets the csa_out baseline |
-| vref_sh | bench voltage | 0.60 V | shaper baseline |
-| vth | bench voltage | vref_sh + 50 mV | comparator threshold; shout trips half the hysteresis above it, so a hit needs about 3 fC at tt (doc/scurve.md) |
+| vref_csa | bench voltage | 0.35 V | reference side of the CSA input pair, sets the level of in. Its noise and ripple reach shout as the input's own, so vref_csa, vref_krum, vref_sh and vth must be referred to vss and decoupled at the pin as in the benches (2 kOhm and 10 nF to vss). A plain resistive source with no capacitor at the pin (a divider or an unbuffered DAC output) fails the ENC row, and a reference taken from vdd cannot meet the supply rejection row |
+| vref_krum | bench voltage | 0.45 V | Krummenacher reference, sets the csa_out baseline, decoupled as vref_csa |
+| vref_sh | bench voltage | 0.60 V | shaper baseline, decoupled as vref_csa |
+| vth | bench voltage | vref_sh + 50 mV | comparator threshold, decoupled as vref_csa; shout trips half the hysteresis above it, so a hit needs about 3 fC at tt (doc/scurve.md) |
 | vinj_lo, vinj_hi | bench voltages | 0.20 V, 0.20 V + step | injection levels, with a step of at most 0.4 V, or up to 0.44 V at ff, where 20 fC needs it |
 | ibias_csa, ibias_krum | bench currents | 20 uA, 100 nA | into NMOS diodes in the core |
 | ibias_sh, ibias_cmp | bench currents | 10 uA, 5 uA | into NMOS diodes in the shaper and the comparator |
@@ -141,11 +141,16 @@ own charge, measured with a zero step on the extracted core, is under 0.001 fC a
 (at most 5.4e-4 fC, at ss_cold, signoff run of commit 9201074), as on the schematic, because the
 extraction finds no capacitance from the strobe or select wiring to in.
 
-For about 1 ms after vdd comes up the bias filters settle, and hit can pulse during that time.
-The startup bench counts three such pulses at tt, the last at 0.78 ms (signoff run of commit 9201074), so hit
-is valid only after that. The tester must wait at least 2 ms after vdd is up before it starts a
-strobe train or counts hits. The sequencer does not time this itself, because its clock and
-reset come from the MCU, which knows when vdd came up.
+For about 1 ms after the channel is powered and biased the bias filters settle, and hit can
+pulse during that time. The startup bench, whose references and bias currents are on while vdd
+ramps up, counts three such pulses at tt, the last at 0.78 ms (signoff run of commit 9201074),
+so hit is valid only after that. The tester must wait at least 2 ms before it starts a strobe
+train or counts hits, counted from the moment when vdd, the references and the bias currents
+are all up. The Krummenacher network's bias filter starts to settle only when ibias_krum and the
+references arrive, and an MCU often enables those some time after its core rail, so a hit can
+come after the wait when it is counted from vdd alone. The sequencer does not time this itself,
+because its clock and reset come from the MCU, which knows when vdd, the references and the
+bias currents came up.
 
 ## Test mode
 
